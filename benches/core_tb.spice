@@ -1,0 +1,38 @@
+* Emmlox core in its bench
+
+.param p1=-5 toff=1 acmag=0 enable=1 qe=1
+
+* supplies
+* The tank inductors and the PTAT reference have their own sources at vdd, so
+* that each part of the power is read apart. The mixer replicas' source is
+* not counted.
+Vvcc vcc 0 {vdd}
+Vtank vtank 0 {vdd}
+Vref vref 0 {vdd}
+Vmix vmix 0 {vdd}
+Bptat vref iptat I = 50u*(temper + 273.15)/300.15
+
+* oscillator I and Q
+Xsrci ini_p ini_n 0 src_classf p1dbm={p1} f0={fdrive} toff={toff} acmag={acmag}
+Xsrcq inq_p inq_n 0 src_classf p1dbm={p1} f0={fdrive} toff={toff} acmag={acmag} quarter=1
+
+* control pins
+Xpin_b0 band0 0 digital_pin level={b0*vdd}
+Xpin_b1 band1 0 digital_pin level={b1*vdd}
+Xpin_b2 band2 0 digital_pin level={b2*vdd}
+Xpin_en en 0 digital_pin level={enable*vdd}
+Xpin_qe qe_en 0 digital_pin level={qe*vdd}
+
+Xcore ini_p ini_n inq_p inq_n outi_p outi_n outq_p outq_n band0 band1 band2 en qe_en iptat vcc 0 emmlox_core
+
+* tanks and mixer loads
+Xtanki outi_p outi_n vtank tank_l
+Xtankq outq_p outq_n vtank tank_l
+Xmixi outi_p outi_n vmix 0 mixer_replica
+Xmixq outq_p outq_n vmix 0 mixer_replica
+
+* drive frequency, readable from the control block
+Vfdrive fdrive_node 0 {fdrive}
+Rfdrive fdrive_node 0 1meg
+
+.options method=gear reltol=1e-4

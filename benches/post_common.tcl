@@ -1,0 +1,80 @@
+# Shared steps of the bench post scripts
+
+source [file join [file dirname [file normalize [info script]]] .. tools harmonics.tcl]
+set harmonics::verbose 0
+
+namespace eval post {
+    variable directory ""
+    variable periods 9
+}
+
+# Stop with one message and no figure
+proc post::fail {message} {
+    puts stderr "post: error: $message"
+    exit 1
+}
+
+# Run a body, turning any error into a failure
+proc post::guard {body} {
+    if {[catch {uplevel 1 $body} message]} {
+        fail $message
+    }
+}
+
+proc post::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; run this through signoff"
+    }
+    return $::env($name)
+}
+
+proc post::path {name} {
+    variable directory
+    if {$directory eq ""} {
+        set directory [environment SIGNOFF_DIR]
+    }
+    set path [file join $directory $name]
+    if {![file readable $path]} {
+        fail "$path is missing: the deck did not write it"
+    }
+    return $path
+}
+
+# Read the deck's name = value lines
+proc post::meta {} {
+    set channel [open [path meta.txt]]
+    set values [dict create]
+    foreach line [split [read $channel] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*([-\w]+)\s*=\s*(.*\S)\s*$} $line -> name value]} {
+            close $channel
+            fail "meta.txt: cannot read the line \"$line\""
+        }
+        dict set values $name $value
+    }
+    close $channel
+    return $values
+}
+
+proc post::lookup {values name} {
+    if {![dict exists $values $name]} {
+        fail "meta.txt has no $name"
+    }
+    return [dict get $values $name]
+}
+
+# Mean of one column over the measured window
+proc post::mean {path f0 name} {
+    variable periods
+    set wave [harmonics::read_waveform $path]
+    set window [harmonics::window $wave $f0 $periods]
+    return [dict get [harmonics::analyze $wave $window $name] mean]
+}
+
+# Print every figure at once
+proc post::report {figures} {
+    set text [harmonics::format_figures $figures]
+    puts $text
+}

@@ -1,0 +1,25 @@
+* Emmlox input pair
+.subckt he_input in_p in_n out_p out_n vb1 tail gnd
+
+* AC coupling
+* 2 pF is 8.5 ohm at 9.33 GHz, small beside the 50 ohm termination.
+XCc_p in_p base_p cap_cmim w=36.5u l=36.5u
+XCc_n in_n base_n cap_cmim w=36.5u l=36.5u
+
+* termination, centre tap on vb1
+* 50 ohm per side halves the base swing against an open input.
+XRt_p base_p vb1 gnd rppd w=10u l=1.65u
+XRt_n base_n vb1 gnd rppd w=10u l=1.65u
+
+* gm1 switching pair
+* Two Nx=1 per side: 2.5 mA each at full switch, and two mismatch draws average.
+XQ_pa out_n base_p tail gnd npn13G2 Nx=1
+XQ_pb out_n base_p tail gnd npn13G2 Nx=1
+XQ_na out_p base_n tail gnd npn13G2 Nx=1
+XQ_nb out_p base_n tail gnd npn13G2 Nx=1
+
+* estimated wiring
+XCw_bp base_p gnd cparasitic c=8f
+XCw_bn base_n gnd cparasitic c=8f
+XCw_e tail gnd cparasitic c=10f
+.ends he_input

@@ -1,0 +1,28 @@
+* Emmlox regenerative pair
+.subckt he_regen out_p out_n vb2 tail gnd
+
+* cross-coupled pair
+* Two Nx=1 per side, as in the input pair, for 1.5 mA each at rest.
+XQ_pa out_p base_p tail gnd npn13G2 Nx=1
+XQ_pb out_p base_p tail gnd npn13G2 Nx=1
+XQ_na out_n base_n tail gnd npn13G2 Nx=1
+XQ_nb out_n base_n tail gnd npn13G2 Nx=1
+
+* base dividers
+* Each base sees about half of the opposite tank swing, which keeps the pair
+* near linear at the operating swing without emitter resistors.
+XCa_p out_n base_p cap_cmim w=6u l=6u
+XCb_p base_p gnd cap_cmim w=4u l=4u
+XCa_n out_p base_n cap_cmim w=6u l=6u
+XCb_n base_n gnd cap_cmim w=4u l=4u
+
+* base feeds
+* 10 kohm keeps the feed loss far below the tank loss.
+XRb_p vb2 base_p gnd rppd w=0.5u l=19u
+XRb_n vb2 base_n gnd rppd w=0.5u l=19u
+
+* estimated wiring
+XCw_bp base_p gnd cparasitic c=4f
+XCw_bn base_n gnd cparasitic c=4f
+XCw_e tail gnd cparasitic c=6f
+.ends he_regen

@@ -1,0 +1,155 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding below is kept with its failing case, its severity, the fix that
+the plan took, and the test or run that now covers it. A figure names the run
+that made it. Every figure here is from the schematic (transistors with
+estimated wire loads), because no layout exists yet. Where nothing covers a
+finding yet, the table says so.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 1
+     - The 3f output was computed with the differential tank resistance, so
+       the gain row failed even at typical.
+     - tt, 28 GHz, 2 mA of tail gave about -4 dB at 0 dBm.
+     - serious
+     - V3 = 0.42 I_tail Q_eff w L_side, inputs terminated in 100 ohm, gm1
+       tail 5 mA per channel held flat over temperature, gain budgeted midway
+       between codes.
+     - Rows ``function_typical``, ``function`` and ``gain_3f`` (band bench at
+       0 dBm on every point). ``function_typical`` is met at tt. ``gain_3f``
+       misses at 26 GHz at tt and is listed as pending.
+   * - 2
+     - Unterminated inputs forward-bias the input pair's base-collector
+       junction at the slow corner.
+     - slow, 1.14 V, -40 C, 0 dBm: V_BC 0.46 to 0.55 V.
+     - serious
+     - 100 ohm termination with vb1 at its centre tap, V_BC budget +0.4 V.
+     - The band bench prints ``vbc_max_v`` at 0 dBm on every point and
+       corner. The crossings run (``make crossings``) is not built yet and is
+       listed as pending.
+   * - 3
+     - The bank did not cover the band at the corners, and binary weights
+       left suppression under 25 dB between codes.
+     - 30 GHz 7 dB down at slow. 29.5 GHz at tt 1.8 % off a code.
+     - serious
+     - Codes from 24.7 to 31.4 GHz at tt with non-binary weights, Q_eff of
+       at least 28 at the operating swing.
+     - Rows ``gain_3f`` and ``suppression`` on nine points and three
+       corners. Every function, band and regen run prints the AC centre of
+       each code (``codeN_fpeak_ghz``). Suppression misses at tt and is
+       listed as pending.
+   * - 4
+     - One gm2 current cannot hold gm2 R on every code.
+     - gm2 R of 1.2 at code 0 at fast, or Q_eff of 12 at code 7 at slow.
+     - serious
+     - gm2 tail legs switched by band[2:0] in he_bias.
+     - Rows ``stability`` (regen bench, loop gain of every code) and
+       ``ringdown`` (every code and corner).
+   * - 5
+     - The gm2 R window was narrower than its corner spread, and the
+       ring-down ceiling contradicted itself.
+     - re of npn13G2 moves by 27 % with the hbt corner.
+     - serious
+     - Small-signal Q_eff of at most 65 at fast, base divider instead of
+       rppd degeneration, PTAT gm2 tail.
+     - Rows ``ringdown`` and ``stability``. The window table at tt is in the
+       design notes. The table at slow and fast comes with the corner work.
+   * - 6
+     - The I/Q phase budget did not close against 16 samples at three
+       corners.
+     - sigma of 1.3 to 1.7 deg against a 3 deg limit.
+     - serious
+     - sigma_phi = w Z sigma_C, Z of at most 136 ohm, devices as Nx = 1
+       instances, mixer replica on nominal models, phase row named as the
+       one at risk.
+     - Row ``phase_error`` (16 samples at each corner). The 16-sample run at
+       tt and the contributor breakdown are in the design notes.
+   * - 7
+     - The power figure did not measure Emmlox.
+     - The collector current enters through the bench inductors, so the vcc
+       pin read 0.4 mW.
+     - moderate
+     - Power = vdd (vcc pin + tank inductor DC + iptat), the mixer replicas on
+       their own source.
+     - Row ``power``. The function bench prints the three parts, and the
+       README shows them.
+   * - 8
+     - The phase-error sign came from an unwrapped difference.
+     - phi1,I = -135 deg read 180 deg for a perfect pair.
+     - moderate
+     - s = sign(wrap180(phi1,I - phi1,Q)), and the tool fails more than 10 deg
+       away from quadrature or without a fundamental.
+     - tcltest cases at -95 and -135 deg, with and without a 2 deg skew, and
+       the in-phase case, which must fail (``tests/harmonics.test``).
+   * - 9
+     - The CPU ceilings contradicted the 30-minute CI aim, and the search for
+       the best code was unbounded.
+     - 110 runs at 60 s, and 24 transients per band run.
+     - moderate
+     - A table of runs per bench, best code by AC and then two transients.
+     - The CPU time of each bench at tt is in the design notes. The function
+       run takes longer than the 60 s budget, which is listed as pending.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan after the first review. Each was
+checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 26 22 22
+
+   * - #
+     - Case
+     - Result
+     - Fix or status
+     - Covered by
+   * - 1
+     - gm2 cannot hold Q_eff at slow without oscillating at fast within
+       21 mW.
+     - Holds at tt already. At 28 GHz and 0 dBm, Q_eff at the swing is 24
+       with a 3 mA gm2 tail and 31 with 5 mA, and 5 mA costs about 24.6 mW.
+       The tank loss current at 0.29 V is about 6.3 mA, of which gm1 gives
+       2.1 mA.
+     - Still open. The emitter trap is an architecture change that needs its
+       own review, so it is listed as pending.
+     - Rows ``gain_3f`` and ``suppression`` at slow, ``stability`` and
+       ``ringdown`` at fast.
+   * - 2
+     - Power is measured only at 28 GHz, while the low-frequency codes draw
+       more.
+     - Holds. With gm2 steps of 0.16 mA, code 7 drew 21.13 mW at tt while
+       the chosen code drew 19.7 mW.
+     - Fixed. The function bench reports the largest power over the eight
+       codes, and the gm2 step is 0.14 mA.
+     - Row ``power``.
+   * - 3
+     - The I/Q phase row is run at one frequency and level that are not the
+       worst.
+     - Holds. Over the same 16 samples at tt, the code nearest 30 GHz at
+       -10 dBm gives a sigma of 1.96 deg against 1.34 deg at 28 GHz and
+       -5 dBm.
+     - Fixed in the bench. Each run adds a transient at -10 dBm on the code
+       nearest 30 GHz, and ``phase_error_deg`` is the larger of the two.
+     - Row ``phase_error``.
+   * - 4
+     - The gm1 tail budget uses the required minimum as its typical value.
+     - Holds. The tail is 5.0 mA at tt and falls to 4.6 mA at slow.
+     - Still open, kept as the project's own row ``gm1_tail`` (at least
+       5 mA at every corner) and listed as pending.
+     - Row ``gm1_tail`` (bias bench).
