@@ -3,7 +3,7 @@
 CONFIG := signoff/emmlox.toml
 SIGNOFF := signoff
 
-.PHONY: sim test unit signoff pending mismatch cases clean
+.PHONY: sim test unit signoff pending mismatch bias-dc cases clean
 
 # whole circuit at typical
 sim:
@@ -24,6 +24,12 @@ pending:
 # early phase record: 16 mismatch samples at typical
 mismatch:
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --samples 16
+
+# he_bias alone at tt, run by hand
+bias-dc:
+	mkdir -p build/bias_dc
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/bias_dc/
+	cd build/bias_dc && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/bias_dc.spice
 
 cases:
 	tclsh tests/cases/generate.tcl

@@ -62,7 +62,7 @@ set window_start = $&window_start
 * compare the two codes at 0 dBm
 * A code whose peak lies within a quarter of the 3.5 % code step cannot lose
 * to its neighbour, so the comparison runs only past that. The 3f amplitude
-* here only ranks the two codes; the figures come from the post script.
+* here only ranks the two codes, and the figures come from the post script.
 if $bestdistance > 0.009*$fout
   set bestamplitude = 0
   foreach code $best $other

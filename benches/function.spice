@@ -12,7 +12,7 @@ set wr_vecnames
 echo "fout = 28e9" > meta.txt
 
 * find each code's peak and DC current
-* The peak is the small-signal one; the DC current is the only part of the
+* The peak is the small-signal one. The DC current is the only part of the
 * power that moves with the code.
 alterparam acmag = 1
 set best = 0

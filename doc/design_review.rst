@@ -122,10 +122,12 @@ checked with the shortest run that shows it.
    * - 1
      - gm2 cannot hold Q_eff at slow without oscillating at fast within
        21 mW.
-     - Holds at tt already. At 28 GHz and 0 dBm, Q_eff at the swing is 24
-       with a 3 mA gm2 tail and 31 with 5 mA, and 5 mA costs about 24.6 mW.
-       The tank loss current at 0.29 V is about 6.3 mA, of which gm1 gives
-       2.1 mA.
+     - Holds at tt already. In one-channel scratch runs with ideal tail
+       sources (28 GHz, 0 dBm), Q_eff at the swing is 24 with a 3 mA gm2
+       tail and 31 with 5 mA, and 5 mA costs about 24.6 mW. The tank loss
+       current at 0.29 V is about 6.3 mA, of which gm1 gives 2.1 mA. In the
+       ``signoff run`` the gm2 R of code 0 reaches 0.92 at fast and gain
+       falls to -0.16 dB at slow, 26 GHz.
      - Still open. The emitter trap is an architecture change that needs its
        own review, so it is listed as pending.
      - Rows ``gain_3f`` and ``suppression`` at slow, ``stability`` and
@@ -134,22 +136,24 @@ checked with the shortest run that shows it.
      - Power is measured only at 28 GHz, while the low-frequency codes draw
        more.
      - Holds. With gm2 steps of 0.16 mA, code 7 drew 21.13 mW at tt while
-       the chosen code drew 19.7 mW.
+       the chosen code drew 19.7 mW (function bench, ``signoff sim`` at
+       tt).
      - Fixed. The function bench reports the largest power over the eight
        codes, and the gm2 step is 0.14 mA.
      - Row ``power``.
    * - 3
      - The I/Q phase row is run at one frequency and level that are not the
        worst.
-     - Holds. Over the same 16 samples at tt, the code nearest 30 GHz at
-       -10 dBm gives a sigma of 1.96 deg against 1.34 deg at 28 GHz and
-       -5 dBm.
+     - Holds. Over the 16 samples at tt of the ``signoff run``, the code
+       nearest 30 GHz at -10 dBm gives a sigma of 1.95 deg against 1.34 deg
+       at 28 GHz and -5 dBm, and both samples over 3 deg at slow come from
+       that transient.
      - Fixed in the bench. Each run adds a transient at -10 dBm on the code
        nearest 30 GHz, and ``phase_error_deg`` is the larger of the two.
      - Row ``phase_error``.
    * - 4
      - The gm1 tail budget uses the required minimum as its typical value.
-     - Holds. The tail is 5.0 mA at tt and falls to 4.6 mA at slow.
+     - Holds. The bias bench reads 5.01 mA at tt and 4.59 mA at slow.
      - Still open, kept as the project's own row ``gm1_tail`` (at least
        5 mA at every corner) and listed as pending.
      - Row ``gm1_tail`` (bias bench).
