@@ -37,7 +37,7 @@ Operating point at typical
      - The gm2 step is the largest that holds 21 mW on code 7.
    * - bench tank
      - 26 pH per side, Q = 12 at 28 GHz
-     - Set by the phase budget of the plan.
+     - Set by the I/Q phase budget (Emmlox architecture, Budgets, equation 4).
 
 Design failures
 ---------------
@@ -66,8 +66,8 @@ Q_eff at the operating swing costs more current than the power limit allows
    codes need more, because the bank loss halves the tank resistance from
    code 0 to code 7. Within 21 mW the gm2 tail runs from 2.4 to 3.4 mA, and
    Q_eff at the swing stays near 20 to 25. This is why suppression misses
-   25 dB at tt. The fix needs an architecture change (the emitter trap of the
-   plan, or another way to cut the tank loss or the required Q_eff), which
+   25 dB at tt. The fix needs an architecture change (the emitter trap in
+   Emmlox architecture, Budgets, or another way to cut the tank loss or the required Q_eff), which
    must pass its own design review first. The row stays in the pending list.
 
 Power above the limit on code 7
@@ -184,7 +184,7 @@ response. Both come from the ``signoff run`` whose figures the README shows.
 
 The window is wide at the high-frequency codes and narrow at the low ones.
 At fast, code 0 reaches 0.92 and a small-signal Q_eff of 118, above the 65
-that the plan set for ring-down. The ring-down bench still reads 3.03 ns on
+that Emmlox architecture (Budgets, equation 5) sets for ring-down. The ring-down bench still reads 3.03 ns on
 that code, faster than a Q of 118 would allow, so the tank decays with a
 lower Q once the input is removed than this AC figure shows. The cause is not
 traced yet. At slow, codes 4 to 7 sit between 0.40 and 0.46, which is why
@@ -227,7 +227,8 @@ I/Q phase error with mismatch
 
    The 16 samples at tt read 2.34, 0.83, 2.55, 2.70, 1.82, 2.34, 1.07,
    0.31, 2.87, 0.37, 2.98, 2.32, 0.59, 2.50, 1.42 and 1.06 deg, in seed
-   order. The plan's target was a sigma of 1.1 deg.
+   order. Emmlox architecture (Budgets, equation 4) targets a sigma of
+   1.1 deg.
 
    The contributors were found with scratch decks that are not kept in the
    project. They ran both channels at tt with ideal tail sources, at an
@@ -252,7 +253,8 @@ CPU time
    Each bench was run once at tt by ``signoff sim``, five at a time on the
    8-core machine. A transient of 3 ns of both channels costs 30 to 35 s,
    most of it in evaluating the bias block's 114 MOS devices. The function
-   run is over the plan's 60 s budget, which is listed as pending.
+   run is over the 60 s budget of Emmlox architecture (Benches and rows),
+   which is listed as pending.
 
    .. list-table::
       :header-rows: 1

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it.
-Each finding below is kept with its failing case, its severity, the fix that
+The design plan, Emmlox architecture, was reviewed before design work by
+reviewers who had no part in it. Each finding below is kept with its failing case, its severity, the fix that
 the plan took, and the test or run that now covers it. A figure names the run
 that made it. Every figure here is from the schematic (transistors with
 estimated wire loads), because no layout exists yet. Where nothing covers a
