@@ -3,7 +3,7 @@ Emmlox band bench: 3f gain, suppression and flatness at fout, best bank code
 .include $ROOT/circuits/he_channel.spice
 .include $ROOT/circuits/emmlox_core.spice
 .include $ROOT/benches/core_tb.spice
-.param fdrive={fout/3} b0=0 b1=0 b2=0
+.param fdrive={fout/3} code=0
 
 .control
 set num_threads=1
@@ -18,15 +18,10 @@ alterparam acmag = 1
 set best = 0
 set bestdistance = 1e99
 foreach code 0 1 2 3 4 5 6 7
-  let bit0 = $code - 2*floor($code/2)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit2 = floor($code/4)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
+  alterparam code = $code
   reset
   ac lin 161 20e9 36e9
-  let response = mag(v(outi_p) - v(outi_n))
+  let response = mag(v(out_i))
   meas ac peak max response
   meas ac fbelow when response=peak*0.95 cross=1
   meas ac fabove when response=peak*0.95 cross=2
@@ -66,25 +61,11 @@ set window_start = $&window_start
 if $bestdistance > 0.009*$fout
   set bestamplitude = 0
   foreach code $best $other
-    let bit0 = $code - 2*floor($code/2)
-    let bit1 = floor($code/2) - 2*floor($code/4)
-    let bit2 = floor($code/4)
-    alterparam b0 = $&bit0
-    alterparam b1 = $&bit1
-    alterparam b2 = $&bit2
+    alterparam code = $code
     reset
     tran 0.5p 3n 0 1p
-    let in_i = v(ini_p) - v(ini_n)
-    let in_q = v(inq_p) - v(inq_n)
-    let out_i = v(outi_p) - v(outi_n)
-    let out_q = v(outq_p) - v(outq_n)
     wrdata wave_code{$code}_level0.txt in_i in_q out_i out_q
-    let vbc_pa = v(xcore.xchi.xinput.base_p) - v(outi_n)
-    let vbc_na = v(xcore.xchi.xinput.base_n) - v(outi_p)
-    let vbc_pb = v(xcore.xchq.xinput.base_p) - v(outq_n)
-    let vbc_nb = v(xcore.xchq.xinput.base_n) - v(outq_p)
-    let vbc = max(max(vbc_pa, vbc_na), max(vbc_pb, vbc_nb))
-    meas tran vbc_max max vbc from=1n to=3n
+    meas tran vbc_max max v(vbc) from=1n to=3n
     let in_phase = out_i*cos(6.28318530717959*$fout*time)
     let quadrature = out_i*sin(6.28318530717959*$fout*time)
     meas tran real3 integ in_phase from=$window_start to=3e-9
@@ -105,27 +86,13 @@ end
 echo "band_code = $best" > meta.txt
 
 * levels on the chosen code
-let bit0 = $best - 2*floor($best/2)
-let bit1 = floor($best/2) - 2*floor($best/4)
-let bit2 = floor($best/4)
-alterparam b0 = $&bit0
-alterparam b1 = $&bit1
-alterparam b2 = $&bit2
+alterparam code = $best
 foreach level $levels
   alterparam p1 = $level
   reset
   tran 0.5p 3n 0 1p
-  let in_i = v(ini_p) - v(ini_n)
-  let in_q = v(inq_p) - v(inq_n)
-  let out_i = v(outi_p) - v(outi_n)
-  let out_q = v(outq_p) - v(outq_n)
   wrdata wave_level{$level}.txt in_i in_q out_i out_q
-  let vbc_pa = v(xcore.xchi.xinput.base_p) - v(outi_n)
-  let vbc_na = v(xcore.xchi.xinput.base_n) - v(outi_p)
-  let vbc_pb = v(xcore.xchq.xinput.base_p) - v(outq_n)
-  let vbc_nb = v(xcore.xchq.xinput.base_n) - v(outq_p)
-  let vbc = max(max(vbc_pa, vbc_na), max(vbc_pb, vbc_nb))
-  meas tran vbc_max max vbc from=1n to=3n
+  meas tran vbc_max max v(vbc) from=1n to=3n
   set vbc_last = $&vbc_max
 end
 

@@ -16,10 +16,10 @@ Bptat vref iptat I = 50u*(temper + 273.15)/300.15
 Xsrci ini_p ini_n 0 src_classf p1dbm={p1} f0={fdrive} toff={toff} acmag={acmag}
 Xsrcq inq_p inq_n 0 src_classf p1dbm={p1} f0={fdrive} toff={toff} acmag={acmag} quarter=1
 
-* control pins
-Xpin_b0 band0 0 digital_pin level={b0*vdd}
-Xpin_b1 band1 0 digital_pin level={b1*vdd}
-Xpin_b2 band2 0 digital_pin level={b2*vdd}
+* control pins, bank code from the deck's code parameter
+Xpin_b0 band0 0 digital_pin level={(code - 2*floor(code/2))*vdd}
+Xpin_b1 band1 0 digital_pin level={(floor(code/2) - 2*floor(code/4))*vdd}
+Xpin_b2 band2 0 digital_pin level={floor(code/4)*vdd}
 Xpin_en en 0 digital_pin level={enable*vdd}
 Xpin_qe qe_en 0 digital_pin level={qe*vdd}
 
@@ -30,6 +30,16 @@ Xtanki outi_p outi_n vtank tank_l
 Xtankq outq_p outq_n vtank tank_l
 Xmixi outi_p outi_n vmix 0 mixer_replica
 Xmixq outq_p outq_n vmix 0 mixer_replica
+
+* measured voltages
+* The probes load nothing. vbc is the largest base-collector voltage of the
+* two input pairs.
+Bin_i in_i 0 V = v(ini_p) - v(ini_n)
+Bin_q in_q 0 V = v(inq_p) - v(inq_n)
+Bout_i out_i 0 V = v(outi_p) - v(outi_n)
+Bout_q out_q 0 V = v(outq_p) - v(outq_n)
+Bvbc vbc 0 V = max(max(v(xcore.xchi.xinput.base_p) - v(outi_n), v(xcore.xchi.xinput.base_n) - v(outi_p)),
++ max(v(xcore.xchq.xinput.base_p) - v(outq_n), v(xcore.xchq.xinput.base_n) - v(outq_p)))
 
 * drive frequency, readable from the control block
 Vfdrive fdrive_node 0 {fdrive}

@@ -3,7 +3,7 @@ Emmlox function bench: both channels at 28 GHz and -5 dBm, best bank code
 .include $ROOT/circuits/he_channel.spice
 .include $ROOT/circuits/emmlox_core.spice
 .include $ROOT/benches/core_tb.spice
-.param fdrive={28e9/3} b0=0 b1=0 b2=0
+.param fdrive={28e9/3} code=0
 
 .control
 set num_threads=1
@@ -20,18 +20,13 @@ set bestdistance = 1e99
 set nearest30 = 0
 set distance30 = 1e99
 foreach code 0 1 2 3 4 5 6 7
-  let bit0 = $code - 2*floor($code/2)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit2 = floor($code/4)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
+  alterparam code = $code
   reset
   op
   let idc = -(i(vvcc) + i(vtank) + i(vref))
   echo "idc_code{$code} = $&idc" >> meta.txt
   ac lin 161 20e9 36e9
-  let response = mag(v(outi_p) - v(outi_n))
+  let response = mag(v(out_i))
   meas ac peak max response
   meas ac fbelow when response=peak*0.95 cross=1
   meas ac fabove when response=peak*0.95 cross=2
@@ -81,28 +76,14 @@ end
 alterparam acmag = 0
 echo candidates = $candidates >> meta.txt
 foreach code $candidates
-  let bit0 = $code - 2*floor($code/2)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit2 = floor($code/4)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
+  alterparam code = $code
   reset
   tran 0.5p 3n 0 1p
-  let in_i = v(ini_p) - v(ini_n)
-  let in_q = v(inq_p) - v(inq_n)
-  let out_i = v(outi_p) - v(outi_n)
-  let out_q = v(outq_p) - v(outq_n)
   let i_supply = -(i(vvcc) + i(vtank) + i(vref))
   let i_vcc = -i(vvcc)
   let i_tank = -i(vtank)
   let i_ptat = -i(vref)
-  let vbc_pa = v(xcore.xchi.xinput.base_p) - v(outi_n)
-  let vbc_na = v(xcore.xchi.xinput.base_n) - v(outi_p)
-  let vbc_pb = v(xcore.xchq.xinput.base_p) - v(outq_n)
-  let vbc_nb = v(xcore.xchq.xinput.base_n) - v(outq_p)
-  let vbc = max(max(vbc_pa, vbc_na), max(vbc_pb, vbc_nb))
-  meas tran vbc_max max vbc from=1n to=3n
+  meas tran vbc_max max v(vbc) from=1n to=3n
   echo "vbc_code{$code} = $&vbc_max" >> meta.txt
   wrdata wave_code{$code}.txt in_i in_q out_i out_q i_supply i_vcc i_tank i_ptat
 end
@@ -112,18 +93,9 @@ let fdrive30 = $fpeak30/3
 set edgedrive = $&fdrive30
 alterparam fdrive = $edgedrive
 alterparam p1 = -10
-let bit0 = $nearest30 - 2*floor($nearest30/2)
-let bit1 = floor($nearest30/2) - 2*floor($nearest30/4)
-let bit2 = floor($nearest30/4)
-alterparam b0 = $&bit0
-alterparam b1 = $&bit1
-alterparam b2 = $&bit2
+alterparam code = $nearest30
 reset
 tran 0.5p 3n 0 1p
-let in_i = v(ini_p) - v(ini_n)
-let in_q = v(inq_p) - v(inq_n)
-let out_i = v(outi_p) - v(outi_n)
-let out_q = v(outq_p) - v(outq_n)
 wrdata wave_edge.txt in_i in_q out_i out_q
 echo "edge_code = $nearest30" >> meta.txt
 echo "edge_fdrive = $edgedrive" >> meta.txt

@@ -3,7 +3,7 @@ Emmlox regeneration bench: small-signal gm2*R of every code
 .include $ROOT/circuits/he_channel.spice
 .include $ROOT/circuits/emmlox_core.spice
 .include $ROOT/benches/core_tb.spice
-.param fdrive=9.33333333e9 b0=0 b1=0 b2=0
+.param fdrive=9.33333333e9 code=0
 
 * test current across the I tank
 Itest outi_p outi_n dc 0 ac 1
@@ -12,18 +12,13 @@ Itest outi_p outi_n dc 0 ac 1
 set num_threads=1
 set worst = -1e99
 foreach code 0 1 2 3 4 5 6 7
-  let bit0 = $code - 2*floor($code/2)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit2 = floor($code/4)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
+  alterparam code = $code
 
   * plain tank: find its peak
   alterparam qe = 0
   reset
   ac lin 321 20e9 36e9
-  let zoff = mag(v(outi_p) - v(outi_n))
+  let zoff = mag(v(out_i))
   meas ac zpeak max zoff
   meas ac fbelow when zoff=zpeak*0.999 cross=1
   meas ac fabove when zoff=zpeak*0.999 cross=2
@@ -35,7 +30,7 @@ foreach code 0 1 2 3 4 5 6 7
   set fstart = $&fstart
   set fstop = $&fstop
   ac lin 5 $fstart $fstop
-  let yoff = real(1/(v(outi_p) - v(outi_n)))
+  let yoff = real(1/v(out_i))
   let goff = yoff[2]
   set goff = $&goff
 
@@ -44,7 +39,7 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam qe = 1
   reset
   ac lin 5 $fstart $fstop
-  let yon = real(1/(v(outi_p) - v(outi_n)))
+  let yon = real(1/v(out_i))
   let gon = yon[2]
   let loop = 1 - gon/$goff
   echo "code{$code}_fpeak_ghz = $fpeak_ghz"

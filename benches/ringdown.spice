@@ -3,8 +3,7 @@ Emmlox ring-down bench: input removed at 2 ns, one bank code
 .include $ROOT/circuits/he_channel.spice
 .include $ROOT/circuits/emmlox_core.spice
 .include $ROOT/benches/core_tb.spice
-.param b0={band - 2*floor(band/2)} b1={floor(band/2) - 2*floor(band/4)} b2={floor(band/4)}
-.param fdrive=9.33333333e9
+.param code={band} fdrive=9.33333333e9
 
 .control
 set num_threads=1
@@ -15,7 +14,7 @@ set wr_vecnames
 alterparam acmag = 1
 reset
 ac lin 321 20e9 36e9
-let response = mag(v(outi_p) - v(outi_n))
+let response = mag(v(out_i))
 meas ac peak max response
 meas ac fbelow when response=peak*0.999 cross=1
 meas ac fabove when response=peak*0.999 cross=2
@@ -31,8 +30,6 @@ alterparam p1 = 0
 alterparam toff = 2e-9
 reset
 tran 1p 7.5n 0 2p
-let out_i = v(outi_p) - v(outi_n)
-let out_q = v(outq_p) - v(outq_n)
 wrdata wave.txt out_i out_q
 .endc
 .end
