@@ -29,8 +29,9 @@ Operating point at typical
    * - he_bank
      - 0.15 pF fixed across the tank, three switched branches of 164, 342 and
        712 fF per side, sg13_lv switches of 315, 658 and 1370 um
-     - Each switch's off capacitance equals its series capacitance, which
-       gives a closed branch Q near 32.
+     - Each switch's off capacitance equals its series capacitance. A closed
+       branch Q near 32 is estimated from the switch's own AC run (700 ohm um
+       on, 0.52 fF/um off at 28 GHz).
    * - he_bias
      - gm1 tails 5.0 mA (PTAT plus VBE/rppd), gm2 tails 2.4 mA plus 0.14 mA
        per code step (PTAT), vb1 from an npn replica behind a PMOS regulator
@@ -44,11 +45,13 @@ Design failures
 
 Bank branches with small switches
    The first bank sized each switch for an off capacitance of half its series
-   capacitance. Its closed branches had a Q near 16, and the tank at code 3
+   capacitance, for a closed branch Q near 16 by the same estimate. In
+   one-channel scratch AC runs with ideal tail sources, the tank at code 3
    read 85 ohm differential against 110 ohm for the inductors alone. The
    switches were doubled, so the off capacitance equals the series
-   capacitance. The bank Q at code 7 is now 37 (AC run of he_bank alone at
-   28 GHz), and the tank reads 91 ohm at code 3. The bank remains the largest
+   capacitance. The bank Q at code 7 is now 37 (scratch AC run of he_bank
+   alone at 28 GHz), and the tank reads 91 ohm at code 3 in the same
+   one-channel runs. The bank remains the largest
    loss after the inductors at the low codes.
 
 Divider too strong in the regenerative pair
@@ -59,25 +62,28 @@ Divider too strong in the regenerative pair
    sources, tt, 28 GHz, 0 dBm).
 
 Q_eff at the operating swing costs more current than the power limit allows
-   At 28 GHz and 0 dBm the tank loss current at the required 0.29 V of 3f is
-   about 6.3 mA, of which the 5 mA gm1 pair supplies 2.1 mA. The gm2 pair must
+   In one-channel scratch transients with ideal tail sources (code 3, 28 GHz,
+   0 dBm), the plain tank gave 0.091 V of 3f from the 5 mA gm1 pair, a tank
+   resistance of about 46 ohm per side. The tank loss current at the required
+   0.29 V of 3f is then about 6.3 mA, of which the gm1 pair supplies 2.1 mA. The gm2 pair must
    supply the rest while staying near linear, which takes about 5 mA per
-   channel for Q_eff = 30 and puts the core near 24.6 mW. The low-frequency
+   channel for Q_eff = 30 in the same runs and puts the core near 24.6 mW. The low-frequency
    codes need more, because the bank loss halves the tank resistance from
    code 0 to code 7. Within 21 mW the gm2 tail runs from 2.4 to 3.4 mA, and
-   Q_eff at the swing stays near 20 to 25. This is why suppression misses
+   Q_eff at the swing stays near 20 to 25 in those runs. This is why suppression misses
    25 dB at tt. The fix needs an architecture change (the emitter trap in
    Emmlox architecture, Budgets, or another way to cut the tank loss or the required Q_eff), which
    must pass its own design review first. The row stays in the pending list.
 
 Power above the limit on code 7
    With gm2 steps of 0.16 mA the function bench read 19.7 mW on code 3 and
-   21.13 mW on code 7. The step was cut to 0.14 mA, which gives 20.82 mW on
-   code 7 (function bench, tt).
+   21.13 mW on code 7 (``signoff sim`` at tt). The step was cut to 0.14 mA,
+   which gives 20.82 mW on code 7 in the ``signoff run``.
 
 Flatness over the input range
    The 3f output rose from 0.14 V at -10 dBm to 0.25 V at 0 dBm at 28 GHz, a
-   spread of 5.2 dB (band bench, tt). The emitter resistance of the Nx = 1
+   spread of 5.2 dB (band bench by ``signoff sim`` at tt, and the same
+   figure in the ``signoff run``). The emitter resistance of the Nx = 1
    input devices, about 14 ohm per side with two in parallel, keeps the pair
    nearly linear up to about 0.24 V of differential drive, so it does not
    switch at -10 dBm. Two trials did not close it: two Nx = 2 devices per
@@ -88,7 +94,8 @@ Flatness over the input range
 
 Code choice by AC alone
    Choosing the band bench's code by the largest small-signal response at
-   fout picked code 2 at 29.5 GHz, with 22.3 dB of suppression and 6.2 dB of
+   fout (``signoff sim`` at tt on a trial copy of the deck) picked code 2 at
+   29.5 GHz, with 22.3 dB of suppression and 6.2 dB of
    flatness. The transient comparison picks code 1, with 24.6 dB and 4.7 dB,
    because compression of the gm2 pair moves the tuning. The band bench now
    compares the two codes at 0 dBm by transient whenever fout lies more than
@@ -251,9 +258,9 @@ I/Q phase error with mismatch
 
 CPU time
    Each bench was run once at tt by ``signoff sim``, five at a time on the
-   8-core machine. A transient of 3 ns of both channels costs 30 to 35 s,
+   8-core machine. Repeats under the same load differed by about 20 %. A transient of 3 ns of both channels costs 30 to 35 s,
    most of it in evaluating the bias block's 114 MOS devices. The function
-   run is over the 60 s budget of Emmlox architecture (Benches and rows),
+   and band runs are over the 60 s budget of Emmlox architecture (Benches and rows),
    which is listed as pending.
 
    .. list-table::
@@ -264,16 +271,16 @@ CPU time
         - CPU (s)
       * - function
         - eight AC sweeps, two transients
-        - 112
+        - 96
       * - band (29.5 GHz)
         - eight AC sweeps, four transients
-        - 131
+        - 158
       * - ringdown (code 0)
         - one AC sweep, one 7.5 ns transient
-        - 62
+        - 54
       * - regen
         - three AC sweeps per code
-        - 36
+        - 27
       * - bias
         - one 2 us transient of he_bias
         - 9

@@ -66,8 +66,8 @@ First review of the plan
      - serious
      - Small-signal Q_eff of at most 65 at fast, base divider instead of
        rppd degeneration, PTAT gm2 tail.
-     - Rows ``ringdown`` and ``stability``. The window table at tt is in the
-       design notes. The table at slow and fast comes with the corner work.
+     - Rows ``ringdown`` and ``stability``. The design notes hold the window
+       table of every code at tt, slow and fast from the ``signoff run``.
    * - 6
      - The I/Q phase budget did not close against 16 samples at three
        corners.
@@ -102,7 +102,8 @@ First review of the plan
      - moderate
      - A table of runs per bench, best code by AC and then two transients.
      - The CPU time of each bench at tt is in the design notes. The function
-       run takes longer than the 60 s budget, which is listed as pending.
+       and band runs take longer than the 60 s budget, which is listed as
+       pending.
 
 Second review of the plan
 -------------------------

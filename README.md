@@ -64,7 +64,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Tcl 8.6 with tcltest,
 |---|---|---|
 | he_input | `circuits/he_input.spice` | 2 pF cap_cmim coupling, 2 x 50 ohm rppd termination centred on vb1, two npn13G2 Nx = 1 per side |
 | he_regen | `circuits/he_regen.spice` | cross-coupled npn13G2 pair, two Nx = 1 per side, cap_cmim base dividers, rppd base feeds from vb2 |
-| he_bank | `circuits/he_bank.spice` | fixed cap_cmim and three switched branches (cap_cmim, sg13_lv switch, cap_cmim), codes from 31.5 to 24.6 GHz |
+| he_bank | `circuits/he_bank.spice` | fixed cap_cmim and three switched branches (cap_cmim, sg13_lv switch, cap_cmim); AC code centres from 31.5 to 24.6 GHz at tt in the function bench of the run below |
 | he_bias | `circuits/he_bias.spice` | PTAT and VBE/rppd references, gm1 and gm2 tail sinks, gm2 legs switched by band, vb1 regulator, en and qe_en gating |
 | he_channel | `circuits/he_channel.spice` | he_input, he_regen and he_bank on one tank |
 | emmlox_core | `circuits/emmlox_core.spice` | two channels and the shared bias |
