@@ -28,7 +28,7 @@ Every figure below is from the schematic (transistors with estimated wire loads)
 | phase_error, 16 mismatch samples per corner | at most 3 deg | 2.98 | 3.19 | 2.76 | missed at slow |
 | gain_3f, worst of 26 to 30 GHz and -10 to 0 dBm | at least 3 dB | 2.82 | -0.16 | 3.80 | missed |
 | suppression, worst of the same | at least 25 dB | 22.95 | 20.75 | 22.99 | missed |
-| flatness, worst of 26 to 30 GHz | at most 4 dB | 5.65 | 5.85 | 5.95 | missed |
+| flatness, worst of 26 to 30 GHz | at most 4 dB | 5.65 | 5.84 | 5.95 | missed |
 | ringdown, worst code | at most 5 ns | 2.05 | 1.53 | 3.03 | met |
 | stability, small-signal gm2 R, worst code | at most 1 | 0.79 | 0.67 | 0.92 | met |
 | gm1_tail (the project's own row) | at least 5 mA | 5.01 | 4.59 | 5.48 | missed at slow |
