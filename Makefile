@@ -11,7 +11,7 @@ SIGNOFF := signoff
 CROSSINGS ?= slow_hot fast_hot_low ss_bcs_cold ff_wcs_hot
 BENCHES ?= bias regen band
 
-.PHONY: sim test unit signoff pending mismatch crossings phase-split trap-q12 bias-dc cases clean
+.PHONY: sim test unit signoff pending mismatch crossings phase-split trap-q12 bias-dc cases clean pex
 
 # whole circuit at typical, with progress and a table of its figures
 sim:
@@ -23,7 +23,7 @@ unit:
 	tclsh tests/all.tcl
 
 # drawn core first, then every locked row on the whole circuit
-signoff: layout
+signoff: layout pex
 	$(SIGNOFF) run signoff/emmlox_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
@@ -79,6 +79,13 @@ $(LAYOUT_GDS) &: layout/emmlox_core.tcl layout/he_bias.tcl layout/extblock.py la
 
 build/layout/emmlox_core.spice: layout/lvs_netlist.tcl $(wildcard circuits/*.spice)
 	tclsh layout/lvs_netlist.tcl
+
+# extracted core for simulation, with each multi-finger MOS as one device
+pex: build/layout/emmlox_core_pex.spice
+
+build/layout/emmlox_core_pex.spice: $(LAYOUT_GDS) build/layout/emmlox_core.spice layout/pex_netlist.py
+	$(SIGNOFF) extract signoff/emmlox_core.toml emmlox_core
+	$(PYTHON_EXE) layout/pex_netlist.py --ground-dc build/extracted/emmlox_core.spice $@
 
 # layout picture for the README
 layout-plot: build/layout/emmlox_core.gds

@@ -65,12 +65,15 @@ meas tran bias_ma avg bias from=1.9u to=2.1u
 let tail1_ma = min(tail1_i_ma, tail1_q_ma)
 echo "tail1_ma = $&tail1_ma"
 
-* last time either gm1 tail is more than 5 % off its final current
+* last time before the code step that either gm1 tail is more than 5 % off
+* its final current
+* In the drawn block the step to code 7 at 2.2 us moves the gm1 tails by more
+* than 5 % for about 12 ns, so the start-up window ends before it.
 let error_i = abs(tail1_i/tail1_i_ma - 1)
 let error_q = abs(tail1_q/tail1_q_ma - 1)
 let error = (error_i + error_q + abs(error_i - error_q))/2 - 0.05
 let startup = -1
-meas tran startup when error=0 fall=last
+meas tran startup when error=0 fall=last to=2.1u
 if startup < 0
   echo "bias: error: the gm1 tails never come within 5 % of their final current"
   quit 1
