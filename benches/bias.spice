@@ -23,7 +23,12 @@ Vtail2_i drain2_i 0 0.25
 Vtail2_q drain2_q 0 0.25
 Ibase vb1 0 30u
 
-Xbias vcc 0 iptat en qe_en band0 band1 band2 vb1 vb2 drain1_i drain1_q drain2_i drain2_q he_bias
+Xbias vcc 0 iptat en qe_en band0 band1 band2 vb1 vb2 gate1_i gate1_q gate2_i gate2_q he_bias
+* tail sinks, copies of Xtail in he_input (gm1) and he_regen (gm2)
+Xtail1_i drain1_i gate1_i 0 0 sg13_lv_nmos w=400u l=0.3u ng=160
+Xtail1_q drain1_q gate1_q 0 0 sg13_lv_nmos w=400u l=0.3u ng=160
+Xtail2_i drain2_i gate2_i 0 0 sg13_lv_nmos w=175u l=0.3u ng=70
+Xtail2_q drain2_q gate2_q 0 0 sg13_lv_nmos w=175u l=0.3u ng=70
 
 * loop probes
 * Each loop passes through a small resistor in the block. A voltage source

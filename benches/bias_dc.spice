@@ -33,7 +33,12 @@ Vtail2_q drain2_q 0 0.25
 * gm1 base current, 2 x 37 uA
 Rbase vb1 0 14.5k
 
-Xbias vcc_pin 0 iptat en qe_en band0 band1 band2 vb1 vb2 drain1_i drain1_q drain2_i drain2_q he_bias
+Xbias vcc_pin 0 iptat en qe_en band0 band1 band2 vb1 vb2 gate1_i gate1_q gate2_i gate2_q he_bias
+* tail sinks, copies of Xtail in he_input (gm1) and he_regen (gm2)
+Xtail1_i drain1_i gate1_i 0 0 sg13_lv_nmos w=400u l=0.3u ng=160
+Xtail1_q drain1_q gate1_q 0 0 sg13_lv_nmos w=400u l=0.3u ng=160
+Xtail2_i drain2_i gate2_i 0 0 sg13_lv_nmos w=175u l=0.3u ng=70
+Xtail2_q drain2_q gate2_q 0 0 sg13_lv_nmos w=175u l=0.3u ng=70
 
 .options method=gear reltol=1e-4
 

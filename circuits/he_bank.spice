@@ -17,30 +17,43 @@ XMn1 band1_b band1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XMp2 band2_b band2 vcc vcc sg13_lv_pmos w=1u l=0.13u
 XMn2 band2_b band2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
-* branch 0, about 87 fF per side
-* Each switch is sized with its series caps so that off-state capacitance is
-* equal to the series capacitance, which gives a closed-branch Q near 32.
-XC0_p out_p sw0_p cap_cmim w=10.78u l=10.78u
-XC0_n out_n sw0_n cap_cmim w=10.78u l=10.78u
-XM0 sw0_p band0 sw0_n gnd sg13_lv_nmos w=335u l=0.13u ng=64
+* branch 0, about 94 fF per side
+* Each switch is 0.55 times the width whose off-state capacitance equals the
+* series capacitance, because the drawn switch nodes add their wiring and
+* the open switch's strap coupling to that capacitance. The closed-branch Q
+* falls from near 32 to about 16 by the same estimate; this is what lets the
+* extracted core cover 26 to 30 GHz at every corner.
+XC0_p out_p sw0_p cap_cmim w=11.2u l=11.2u
+XC0_n out_n sw0_n cap_cmim w=11.2u l=11.2u
+XM0 sw0_p band0 sw0_n gnd sg13_lv_nmos w=184.32u l=0.13u ng=64
 XR0_p sw0_p band0_b gnd rppd w=0.5u l=19u
 XR0_n sw0_n band0_b gnd rppd w=0.5u l=19u
 
-* branch 1, about 182 fF per side
-XC1_p out_p sw1_p cap_cmim w=15.58u l=15.58u
-XC1_n out_n sw1_n cap_cmim w=15.58u l=15.58u
-XM1 sw1_p band1 sw1_n gnd sg13_lv_nmos w=700u l=0.13u ng=128
+* branch 1, about 197 fF per side
+XC1_p out_p sw1_p cap_cmim w=16.19u l=16.19u
+XC1_n out_n sw1_n cap_cmim w=16.19u l=16.19u
+XM1 sw1_p band1 sw1_n gnd sg13_lv_nmos w=385.28u l=0.13u ng=128
 XR1_p sw1_p band1_b gnd rppd w=0.5u l=19u
 XR1_n sw1_n band1_b gnd rppd w=0.5u l=19u
 
-* branch 2, about 379 fF per side
-XC2_p out_p sw2_p cap_cmim w=22.49u l=22.49u
-XC2_n out_n sw2_n cap_cmim w=22.49u l=22.49u
-XM2 sw2_p band2 sw2_n gnd sg13_lv_nmos w=1458u l=0.13u ng=256
+* branch 2, about 409 fF per side
+XC2_p out_p sw2_p cap_cmim w=23.37u l=23.37u
+XC2_n out_n sw2_n cap_cmim w=23.37u l=23.37u
+XM2 sw2_p band2 sw2_n gnd sg13_lv_nmos w=801.28u l=0.13u ng=256
 XR2_p sw2_p band2_b gnd rppd w=0.5u l=19u
 XR2_n sw2_n band2_b gnd rppd w=0.5u l=19u
 
 * estimated wiring, from the drawn channel's extraction
 XCw_p out_p gnd cparasitic c=80f
 XCw_n out_n gnd cparasitic c=80f
+* switch nodes: the coupling across each open switch, and the rest to ground
+XCw_s0 sw0_p sw0_n cparasitic c=17f
+XCw_s0_p sw0_p gnd cparasitic c=75f
+XCw_s0_n sw0_n gnd cparasitic c=75f
+XCw_s1 sw1_p sw1_n cparasitic c=29f
+XCw_s1_p sw1_p gnd cparasitic c=85f
+XCw_s1_n sw1_n gnd cparasitic c=85f
+XCw_s2 sw2_p sw2_n cparasitic c=59f
+XCw_s2_p sw2_p gnd cparasitic c=96f
+XCw_s2_n sw2_n gnd cparasitic c=96f
 .ends he_bank

@@ -1,6 +1,6 @@
 * he_bias shared bias
 
-.subckt he_bias vcc gnd iptat en qe_en band0 band1 band2 vb1 vb2 tail1_i tail1_q tail2_i tail2_q
+.subckt he_bias vcc gnd iptat en qe_en band0 band1 band2 vb1 vb2 gate1_i gate1_q gate2_i gate2_q
 
 * tail currents at tt
 .param tail1=5.5m
@@ -14,8 +14,11 @@
 .param w_unit=2u l_unit=1u
 
 * sinks and their current gain from the feed at a 0.25 V drain
+* The sinks sit beside their pairs: 160 fingers of w_sink by l_sink in
+* he_input and 70 in he_regen, on the filtered gates gate1 and gate2. The
+* masters below are one and two fingers of the same size.
 .param w_sink=2.5u l_sink=0.3u
-.param ratio1=160 gain1=163 ratio2=35 gain2=38 gain2_step=36.7
+.param gain1=163 gain2=38 gain2_step=36.7
 
 * feed widths
 .param feed2={tail2_base/gain2}
@@ -70,15 +73,13 @@ Xfeed1 tail1_gate flat_rail vcc vcc sg13_lv_pmos w={w_feed1} l={l_unit} ng=10
 Xmaster1_shift tail1_gate tail1_gate master1_drain gnd sg13_lv_nmos w=200u l={l_sink} ng=20
 Xmaster1 master1_drain tail1_gate gnd gnd sg13_lv_nmos w={w_sink} l={l_sink}
 
-* tail1 sinks
-* 5 kohm and 1 pF per gate keep the 2f ripple of one channel off the other
+* tail1 sink gates
+* 5 kohm and 1 pF per gate keep the 2f ripple of one channel off the other.
+* The sinks themselves are in he_input.
 Xgate1_i_res tail1_gate gate1_i gnd rppd w=0.5u l=9.6u
 Xgate1_q_res tail1_gate gate1_q gnd rppd w=0.5u l=9.6u
 Xgate1_i_cap gate1_i gnd cap_cmim w=26u l=26u
 Xgate1_q_cap gate1_q gnd cap_cmim w=26u l=26u
-* 15 uA/um; from 0.25 to 0.18 V of drain the current falls about 7 %
-Xtail1_i tail1_i gate1_i gnd gnd sg13_lv_nmos w={ratio1*w_sink} l={l_sink} ng={ratio1}
-Xtail1_q tail1_q gate1_q gnd gnd sg13_lv_nmos w={ratio1*w_sink} l={l_sink} ng={ratio1}
 
 * tail2 feed, base and band legs
 Xfeed2_flat feed2 flat_rail vcc vcc sg13_lv_pmos w={w_feed2_flat} l={l_unit} ng=7
@@ -99,14 +100,12 @@ Xqe_switch feed2 qe_en tail2_gate gnd sg13_lv_nmos w=10u l=0.13u ng=2
 Xmaster2_shift tail2_gate tail2_gate master2_drain gnd sg13_lv_nmos w=200u l={l_sink} ng=20
 Xmaster2 master2_drain tail2_gate gnd gnd sg13_lv_nmos w={2*w_sink} l={l_sink} ng=2
 
-* tail2 sinks
+* tail2 sink gates
+* The sinks themselves are in he_regen.
 Xgate2_i_res tail2_gate gate2_i gnd rppd w=0.5u l=9.6u
 Xgate2_q_res tail2_gate gate2_q gnd rppd w=0.5u l=9.6u
 Xgate2_i_cap gate2_i gnd cap_cmim w=18u l=18u
 Xgate2_q_cap gate2_q gnd cap_cmim w=18u l=18u
-* 10 uA/um at code 7
-Xtail2_i tail2_i gate2_i gnd gnd sg13_lv_nmos w={2*ratio2*w_sink} l={l_sink} ng={2*ratio2}
-Xtail2_q tail2_q gate2_q gnd gnd sg13_lv_nmos w={2*ratio2*w_sink} l={l_sink} ng={2*ratio2}
 
 * vb1 shunt regulator
 * A PMOS source feeds vb1 and an NMOS shunt takes what the load leaves. The

@@ -1,5 +1,5 @@
 * Emmlox input pair
-.subckt he_input in_p in_n out_p out_n vb1 tail gnd
+.subckt he_input in_p in_n out_p out_n vb1 gate gnd
 
 * AC coupling
 * 2 pF is 8.5 ohm at 9.33 GHz, small beside the 50 ohm termination.
@@ -31,10 +31,17 @@ XQ_nf out_p base_n tail gnd npn13G2 Nx=1
 XQ_ng out_p base_n tail gnd npn13G2 Nx=1
 XQ_nh out_p base_n tail gnd npn13G2 Nx=1
 
+* tail sink
+* 160 fingers of the 2.5u by 0.3u master in he_bias, whose filtered gate
+* arrives on gate. 15 uA/um; from 0.25 to 0.18 V of drain the current
+* falls about 7 %.
+Xtail tail gate gnd gnd sg13_lv_nmos w=400u l=0.3u ng=160
+
 * estimated wiring, from the drawn channel's extraction
-XCw_bp base_p gnd cparasitic c=45f
-XCw_bn base_n gnd cparasitic c=45f
-* The tail sink must sit beside the pair. Strapped from the central bias the
-* tail node measured about 290 fF, at which the pair stops limiting at 2f.
-XCw_e tail gnd cparasitic c=20f
+XCw_bp base_p gnd cparasitic c=40f
+XCw_bn base_n gnd cparasitic c=40f
+* The tail sink sits beside the pair. Strapped from the central bias the
+* tail node measured about 290 fF, at which the pair stops limiting at 2f;
+* beside the pair it measures 68 fF, a third of it the sink's own strips.
+XCw_e tail gnd cparasitic c=68f
 .ends he_input

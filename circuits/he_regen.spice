@@ -1,5 +1,5 @@
 * Emmlox regenerative pair
-.subckt he_regen out_p out_n vb2 tail gnd
+.subckt he_regen out_p out_n vb2 gate gnd
 
 * cross-coupled pair
 * Four Nx=1 per side, so that the emitter resistance degenerates little and
@@ -12,6 +12,11 @@ XQ_na out_n base_n tail gnd npn13G2 Nx=1
 XQ_nb out_n base_n tail gnd npn13G2 Nx=1
 XQ_nc out_n base_n tail gnd npn13G2 Nx=1
 XQ_nd out_n base_n tail gnd npn13G2 Nx=1
+
+* tail sink
+* 70 fingers of the 2.5u by 0.3u master in he_bias, whose filtered gate
+* arrives on gate. 10 uA/um at code 7.
+Xtail tail gate gnd gnd sg13_lv_nmos w=175u l=0.3u ng=70
 
 * base dividers
 * Each base sees about two thirds of the opposite tank swing, so the pair
@@ -29,7 +34,8 @@ XRb_n vb2 base_n gnd rppd w=0.5u l=19u
 * estimated wiring, from the drawn channel's extraction
 XCw_bp base_p gnd cparasitic c=20f
 XCw_bn base_n gnd cparasitic c=20f
-* The tail sink must sit beside the pair. Strapped from the central bias the
-* tail node measured about 290 fF, at which the pair stops limiting at 2f.
-XCw_e tail gnd cparasitic c=20f
+* The tail sink sits beside the pair. Strapped from the central bias the
+* tail node measured about 290 fF, at which the pair stops limiting at 2f;
+* beside the pair it measures 32 fF.
+XCw_e tail gnd cparasitic c=32f
 .ends he_regen

@@ -12,6 +12,6 @@ XCt_na out_n trap_n cap_cmim w=55.2u l=55.2u
 XCt_nb out_n trap_n cap_cmim w=55.2u l=55.2u
 
 * estimated wiring, from the drawn channel's extraction
-XCw_p trap_p gnd cparasitic c=75f
-XCw_n trap_n gnd cparasitic c=75f
+XCw_p trap_p gnd cparasitic c=68f
+XCw_n trap_n gnd cparasitic c=68f
 .ends he_trap

@@ -16,10 +16,12 @@ set divider_top_side 8
 set divider_bottom_side 4
 set regen_feed {w 0.5 l 19}
 set fixed_side 2.6
-set branch_sides {10.78 15.58 22.49}
-set switch_widths {335 700 1458}
+set branch_sides {11.2 16.19 23.37}
+set switch_widths {184.32 385.28 801.28}
 set switch_fingers {64 128 256}
 set switch_length 0.13
+set sink_finger {w 2.5 l 0.3}
+set sink_fingers {160 70}
 set bank_feed {w 0.5 l 19}
 set half_pmos {w 0.5 l 0.13}
 set half_nmos {w 0.25 l 0.13}
@@ -194,24 +196,40 @@ proc cap_pins {name w l side_bottom side_top {swap 0}} {
 
 # Every net is wired on the same scheme: a Metal2 stub runs straight up or
 # down from a device pin to the net's own Metal3 track in a channel between
-# rows, and a Metal4 spine joins a net's tracks in several channels.
-proc channel {name y0 y1 {pitch 0.6} {width 0.3} {nets {}}} {
+# rows, and a Metal4 spine joins a net's tracks in several channels. A
+# channel fills from y0 up, or from y1 down with from = -1, so that a
+# mirrored half can keep its tracks in the mirrored order.
+proc channel {name y0 y1 {pitch 0.6} {width 0.3} {nets {}} {from 1}} {
     global channels
-    set channels($name) [list $y0 $y1 $nets $pitch $width]
+    set channels($name) [list $y0 $y1 $nets $pitch $width $from]
 }
 
 proc track_y {channel net} {
     global channels
-    lassign $channels($channel) y0 y1 nets pitch width
+    lassign $channels($channel) y0 y1 nets pitch width from
     set index [lsearch -exact $nets $net]
     if {$index < 0} {
         set index [llength $nets]
         lappend nets $net
-        set channels($channel) [list $y0 $y1 $nets $pitch $width]
+        set channels($channel) [list $y0 $y1 $nets $pitch $width $from]
     }
-    set y [expr {$y0 + $pitch * ($index + 0.5)}]
-    if {$y > $y1 - $pitch / 2.0 + 0.001} {error "channel $channel is full at net $net"}
-    return $y
+    if {$pitch * ($index + 1) > $y1 - $y0 + 0.001} {error "channel $channel is full at net $net"}
+    if {$from < 0} {return [expr {$y1 - $pitch * ($index + 0.5)}]}
+    return [expr {$y0 + $pitch * ($index + 0.5)}]
+}
+
+# A Metal4 link at x joins a net's tracks in the channels given, without
+# the net's spines, whose tracks reach every spine.
+proc link {net x channels} {
+    global track_x
+    set ys {}
+    foreach channel $channels {
+        set ty [track_y $channel $net]
+        lappend track_x($channel,$net) $x
+        square via3 $x $ty 0.4
+        lappend ys $ty
+    }
+    paint_box metal4 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
 proc connect {name pin_name net channel} {
@@ -310,10 +328,10 @@ gds read [file join $pdk ihp-sg13g2 libs.ref sg13g2_pr gds sg13g2_pr.gds]
 # MOS with a guard ring open at the top for the gate, every gate joined
 set mos_style {conn_gates 1 topc 1 botc 1 viagate 0 guard 1 gtc 0 full_metal 0}
 
-proc mos {name kind size fingers x y orient} {
+proc mos {name kind size fingers x y orient {style {}}} {
     global mos_style
     set w [format %.2f [expr {double([dict get $size w]) / $fingers}]]
-    device $name $kind [list w $w l [dict get $size l] nf $fingers {*}$mos_style] $x $y $orient
+    device $name $kind [list w $w l [dict get $size l] nf $fingers {*}$mos_style {*}$style] $x $y $orient
     # A finger under 0.3 um leaves its diffusion contacts' Metal1 under the
     # minimum area (M1.d). The gate contacts above and below leave no room,
     # so the pads grow sideways, 0.18 um apart over the gate, and the guard
@@ -424,11 +442,15 @@ proc trap_block {s} {
 # switch bars
 
 # A bank switch's drains and sources are joined over the device by two
-# Metal3 bars, drains on the one near the channel, and three 1 um Metal4
-# links per bar reach the switch node tracks. A stub per finger would run
-# the two switch nodes side by side down to the channel, which coupled them
-# by up to 0.7 pF across the open switch.
-proc switch_bars {name s near far channel} {
+# 0.8 um Metal3 bars, drains on the one near the channel, and three 1 um
+# Metal4 links per bar reach the switch node tracks. A stub per finger would
+# run the two switch nodes side by side down to the channel, which coupled
+# them by up to 0.7 pF across the open switch. The drain vias sit on the
+# near 40 % of each contact and the source vias on the far 40 %, under their
+# bars, and the contacts cover 30 % of the finger, so that the generator's
+# drain and source strips do not run side by side over the whole finger:
+# with full strips the open switches still coupled 120 to 506 fF.
+proc switch_bars {name s near far channel finger} {
     global device_pins track_x
     set xs {}
     foreach pin $device_pins($name) {
@@ -442,8 +464,8 @@ proc switch_bars {name s near far channel} {
     set x1 [tcl::mathfunc::max {*}$xs]
 
     foreach pin_name {D S} net [list $near $far] side {-1 1} shift {0.25 0.75} {
-        set yb [expr {$yc + $side * $s * 1.3}]
-        paint_box metal3 [expr {$x0 - 0.3}] [expr {$yb - 0.6}] [expr {$x1 + 0.3}] [expr {$yb + 0.6}]
+        set yb [expr {$yc + $side * $s * ($finger / 2.0 - 0.63)}]
+        paint_box metal3 [expr {$x0 - 0.3}] [expr {$yb - 0.4}] [expr {$x1 + 0.3}] [expr {$yb + 0.4}]
         foreach pin $device_pins($name) {
             lassign $pin this x
             if {$this eq $pin_name} {square via2 $x $yb 0.2}
@@ -453,12 +475,64 @@ proc switch_bars {name s near far channel} {
         set ty [track_y $channel $net]
         for {set k 0} {$k < 3} {incr k} {
             set lx [expr {$x0 + ($x1 - $x0) * ($k + $shift) / 3.0}]
-            square via3 $lx $yb 0.8
-            square via3 $lx $ty 0.8
+            square via3 $lx $yb 0.6
+            square via3 $lx $ty 0.6
             paint_box metal4 [expr {$lx - 0.5}] [expr {min($yb, $ty) - 0.5}] [expr {$lx + 0.5}] [expr {max($yb, $ty) + 0.5}]
             lappend track_x($channel,$net) $lx
         }
     }
+}
+
+# tail sinks
+
+# Half of a tail sink stands over its pair's devices in each half. Its
+# drains reach the tail track below on Metal2 and its sources the gnd
+# track of the low channel through a Metal3 bar and Metal4 links. The
+# drain vias sit on the lower part of each contact and the source vias on
+# the upper part, with contacts over 30 % of the finger, so that drain and
+# source strips do not run side by side over the whole finger; the sink
+# carries 34 uA a finger, so the fewer contacts cost nothing measurable.
+proc sink {name fingers x y_edge s tail gate local low} {
+    global sink_finger device_pins
+    set keep [expr {$s > 0 ? "0" : "v"}]
+    set width [mos_width $sink_finger $fingers]
+    set def [device_def sg13_lv_nmos [list w [format %.2f [dict get $sink_finger w]] l [dict get $sink_finger l] nf $fingers \
+        {*}$::mos_style viadrn +40 viasrc -40 diffcov 30]]
+    set top [lindex [lsearch -inline -index 0 [cell_pins $def] TOP] 2]
+    set yc [expr {$s * ($y_edge + $top)}]
+    set size [list w [expr {$fingers * [dict get $sink_finger w]}] l [dict get $sink_finger l]]
+    mos $name sg13_lv_nmos $size $fingers [expr {$x + $width / 2.0}] $yc $keep {viadrn +40 viasrc -40 diffcov 30}
+    set offset [expr {[dict get $sink_finger w] / 2.0 - 0.65}]
+    set pins {}
+    set xs {}
+    foreach pin $device_pins($name) {
+        lassign $pin pin_name px py layer
+        if {$pin_name eq "D"} {set py [expr {$yc - $s * $offset}]}
+        if {$pin_name eq "S"} {
+            set py [expr {$yc + $s * $offset}]
+            lappend xs $px
+            square via2 $px $py 0.2
+        }
+        lappend pins [list $pin_name $px $py $layer]
+    }
+    set device_pins($name) $pins
+    set yb [expr {$yc + $s * $offset}]
+    set x0 [tcl::mathfunc::min {*}$xs]
+    set x1 [tcl::mathfunc::max {*}$xs]
+    paint_box metal3 [expr {$x0 - 0.3}] [expr {$yb - 0.35}] [expr {$x1 + 0.3}] [expr {$yb + 0.35}]
+    set ty [track_y $low gnd]
+    # four links, none at the middle, where the base link passes
+    for {set k 0} {$k < 4} {incr k} {
+        set lx [expr {$x0 + ($x1 - $x0) * ($k + 0.5) / 4.0}]
+        square via3 $lx $yb 0.4
+        square via3 $lx $ty 0.4
+        paint_box metal4 [expr {$lx - 0.2}] [expr {min($yb, $ty) - 0.2}] [expr {$lx + 0.2}] [expr {max($yb, $ty) + 0.2}]
+        lappend ::track_x($low,gnd) $lx
+    }
+    connect $name D $tail $local
+    connect $name G $gate $low
+    connect $name RING gnd $low
+    return [expr {$x + $width}]
 }
 
 # channel half
@@ -469,29 +543,49 @@ proc switch_bars {name s near far channel} {
 proc channel_half {s} {
     global core_x gm1_per_side gm2_per_side coupling_side termination regen_feed divider_top_side divider_bottom_side
     global npn_y mim_y npn_pitch mim_gap row2 fixed_side branch_sides switch_widths switch_fingers switch_length bank_feed half_pmos half_nmos
+    global sink_fingers
     set h [expr {$s > 0 ? "p" : "n"}]
     set o [expr {$s > 0 ? "n" : "p"}]
     set flip [expr {$s > 0 ? "v" : "0"}]
     set keep [expr {$s > 0 ? "0" : "v"}]
     set low "low_$h"
     set high "high_$h"
-    # The low channel's tracks keep 0.9 um apart, because the tail and
-    # switch nodes run side by side in it to the spines.
-    channel $low [expr {min($s * 35.2, $s * (45.4 + $row2))}] [expr {max($s * 35.2, $s * (45.4 + $row2))}] 1.2 0.3
+    # The low channel's tracks keep 0.9 um apart, because the switch nodes
+    # run side by side in it to the spines. Both halves fill it from the
+    # side of the tail sinks, gnd and the sink gates first.
+    channel $low [expr {min($s * 35.2, $s * (45.4 + $row2))}] [expr {max($s * 35.2, $s * (45.4 + $row2))}] 1.2 0.3 {gnd gate1 gate2} $s
     channel $high [expr {min($s * (72.0 + $row2), $s * (79.2 + $row2))}] [expr {max($s * (72.0 + $row2), $s * (79.2 + $row2))}]
+    # The local channels over the gm devices hold each pair's base and tail
+    # tracks, the base nearer the devices.
+    set local_y0 [expr {$npn_y + 3.9}]
+    set local_y1 [expr {$local_y0 + 2.0}]
+    foreach local {local1 local2} base [list base_$h regen_$h] tail {tail1 tail2} {
+        channel $local\_$h [expr {min($s * $local_y0, $s * $local_y1)}] [expr {max($s * $local_y0, $s * $local_y1)}] 1.0 0.3 [list $base $tail] $s
+    }
 
-    # gm1 and gm2 devices, collectors down to the tank
+    # gm1 and gm2 devices, collectors down to the tank, bases and emitters
+    # up to the local channel
     set x [expr {$core_x + 4.0}]
-    foreach {pair count collector track base tail} [list \
-            gm1 $gm1_per_side out_$o tank_gm1 base_$h tail1 \
-            gm2 $gm2_per_side out_$h tank regen_$h tail2] {
+    foreach {pair count collector track base tail local} [list \
+            gm1 $gm1_per_side out_$o tank_gm1 base_$h tail1 local1_$h \
+            gm2 $gm2_per_side out_$h tank regen_$h tail2 local2_$h] {
+        set pair_x0 $x
         for {set i 0} {$i < $count} {incr i} {
             npn $pair\_$h$i $x [expr {$s * $npn_y}] $flip [expr {$s * 0.5}]
             connect $pair\_$h$i C $collector $track
-            connect $pair\_$h$i B $base $low
-            connect $pair\_$h$i E $tail $low
+            connect $pair\_$h$i B $base $local
+            connect $pair\_$h$i E $tail $local
             set x [expr {$x + $npn_pitch}]
         }
+        set pair_x1 [expr {$x - $npn_pitch}]
+        # half of the pair's tail sink over the pair, centred on it
+        set fingers [expr {[lindex $sink_fingers [expr {$pair eq "gm1" ? 0 : 1}]] / 2}]
+        set gate [expr {$pair eq "gm1" ? "gate1" : "gate2"}]
+        set sink_width [mos_width $::sink_finger $fingers]
+        sink $tail\_sink_$h $fingers [expr {($pair_x0 + $pair_x1 - $sink_width) / 2.0}] [expr {$local_y1 + 0.6}] $s $tail $gate $local $low
+        # The base track reaches the low channel by one link between two
+        # devices, past the sink.
+        link $base [expr {$pair_x0 + $npn_pitch * ($count / 2 - 0.5)}] [list $local $low]
     }
 
     # gm2 base divider top cap, fixed and branch caps of the bank
@@ -586,8 +680,8 @@ proc channel_half {s} {
         set width [mos_width $size $per_piece]
         for {set index 0} {$index < $pieces} {incr index} {
             set name switch$bit\_$h$index
-            mos $name sg13_lv_nmos $size $per_piece [expr {$x + $width / 2.0}] [expr {$s * (50.0 + $row2)}] $keep
-            switch_bars $name $s sw$bit\_$h sw$bit\_$o $low
+            mos $name sg13_lv_nmos $size $per_piece [expr {$x + $width / 2.0}] [expr {$s * (50.0 + $row2)}] $keep {viadrn +40 viasrc -40 diffcov 30}
+            switch_bars $name $s sw$bit\_$h sw$bit\_$o $low [expr {[dict get $size w] / $per_piece}]
             connect $name RING gnd $low
             connect $name G band$bit $high
             set x [expr {$x + $width + 1.0}]
@@ -606,6 +700,13 @@ channel tank_gm1 [expr {-2 * $tank_track}] [expr {2 * $tank_track}] [expr {2 * $
 trap_block 1
 trap_block -1
 set right [expr {max([channel_half 1], [channel_half -1]) + 2.0}]
+# Each tail joins its two halves straight across the tank tracks, between
+# two devices and clear of the tank crossing: tail1 by two links, tail2 by one.
+set gm1_x0 [expr {$core_x + 4.0}]
+set gm2_x0 [expr {$gm1_x0 + $gm1_per_side * $npn_pitch}]
+link tail1 [expr {$gm1_x0 + 1.5 * $npn_pitch}] {local1_p local1_n}
+link tail1 [expr {$gm1_x0 + ($gm1_per_side - 2.5) * $npn_pitch}] {local1_p local1_n}
+link tail2 [expr {$gm2_x0 + ($gm2_per_side - 1.5) * $npn_pitch}] {local2_p local2_n}
 # join the buses to the tank tracks past the crossing, 4.1 um apart for TM1.b
 foreach i {0 1 2} {
     set x [expr {$cross + 5.0 + 4.1 * $i}]
@@ -630,8 +731,9 @@ paint_box metal4 [expr {$from - 1.0}] -1.0 [expr {$to + 1.0}] 1.0
 paint_box metal4 [expr {$to - 1.0}] 1.0 [expr {$to + 1.0}] [expr {-$tank_track - 1.0}]
 set y_top [expr {48.6 + $row2 + $coupling_side + 6.0}]
 # A quiet net runs between every two spines that carry signal, so that
-# the tails and the switch nodes couple to no other node.
-set spine_nets {tail1 gnd tail2 vcc sw0_p band0_b sw0_n band1_b sw1_p band2_b sw1_n band0 sw2_p band1 sw2_n band2 vb1 vb2}
+# the switch nodes couple to no other node. The sink gates gate1 and gate2
+# are quiet: each is filtered by 1 pF in the bias block.
+set spine_nets {gate1 gnd gate2 vcc sw0_p band0_b sw0_n band1_b sw1_p band2_b sw1_n band0 sw2_p band1 sw2_n band2 vb1 vb2}
 set spine_pitch 1.5
 foreach net $spine_nets {
     spine $net $right -$y_top $y_top
@@ -653,7 +755,7 @@ pin_label in_p metal7 {*}$input_pin_p
 pin_label in_n metal7 {*}$input_pin_n
 set x [expr {$right - $spine_pitch * [llength $spine_nets]}]
 foreach net $spine_nets {
-    if {$net in {tail1 tail2 band0 band1 band2 vb1 vb2 vcc gnd}} {
+    if {$net in {gate1 gate2 band0 band1 band2 vb1 vb2 vcc gnd}} {
         pin_label $net metal4 [expr {$x - 0.2}] [expr {-$y_top - 0.2}] [expr {$x + 0.2}] [expr {-$y_top + 1.0}]
     }
     set x [expr {$x + $spine_pitch}]
@@ -665,7 +767,7 @@ start_cell he_bias
 source [file join $root layout he_bias.tcl]
 lassign [bias_layout $bias_rows 2.0] bias_x0 bias_x1 bias_top bias_left_nets bias_right_nets
 draw_tracks
-foreach net {vcc gnd iptat en qe_en band0 band1 band2 vb1 vb2 tail1_i tail1_q tail2_i tail2_q} {
+foreach net {vcc gnd iptat en qe_en band0 band1 band2 vb1 vb2 gate1_i gate1_q gate2_i gate2_q} {
     set index [lsearch $bias_right_nets $net]
     if {$index >= 0} {
         set x [expr {$bias_x1 - $spine_pitch * ([llength $bias_right_nets] - 1 - $index)}]
@@ -712,10 +814,10 @@ foreach side {i q} {
 set strap_y [expr {max(-$y_top, $bias_y) + 3.0}]
 set spine_x [expr {$right - $spine_pitch * [llength $spine_nets]}]
 foreach net $spine_nets {
-    if {$net in {tail1 tail2 band0 band1 band2 vb1 vb2 vcc gnd}} {
+    if {$net in {gate1 gate2 band0 band1 band2 vb1 vb2 vcc gnd}} {
         set x [expr {$outer - $spine_x}]
         foreach side {i q} sign {-1 1} list [list $bias_left_nets $bias_right_nets] edge [list $bias_x0 $bias_x1] {
-            set bias_net [expr {$net in {tail1 tail2} ? "${net}_$side" : $net}]
+            set bias_net [expr {$net in {gate1 gate2} ? "${net}_$side" : $net}]
             set index [lsearch $list $bias_net]
             set bx [expr {$edge - $sign * $spine_pitch * ([llength $list] - 1 - $index)}]
             paint_box metal5 [expr {$sign * ($x + 0.5)}] [expr {$strap_y - 0.5}] [expr {$bx - $sign * 0.5}] [expr {$strap_y + 0.5}]

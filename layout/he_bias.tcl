@@ -16,7 +16,7 @@ set bias_parameters {
     ptat_rail 10.4e-6 flat_rail 22.1e-6 flat_ptat_share 0.54
     w_unit 2e-6 l_unit 1e-6
     w_sink 2.5e-6 l_sink 0.3e-6
-    ratio1 160 gain1 163 ratio2 35 gain2 38 gain2_step 36.7
+    gain1 163 gain2 38 gain2_step 36.7
 }
 
 # compare with the schematic
@@ -59,8 +59,6 @@ set w_feed2_ptat [um [expr {5 * $w_unit * $feed2_ptat / $ptat_rail}]]
 foreach bit {0 1 2} {
     set w_leg$bit [um [expr {5 * $w_unit * [set tail2_step$bit] / $gain2_step / $flat_rail}]]
 }
-set w_tail1 [um [expr {$ratio1 * $w_sink}]]
-set w_tail2 [um [expr {2 * $ratio2 * $w_sink}]]
 set w_master2 [um [expr {2 * $w_sink}]]
 set w_diode [um [expr {5 * $w_unit}]]
 set w_unit [um $w_unit]
@@ -151,17 +149,13 @@ proc pieces {kind name w l nf count args} {
 }
 
 # rows, from the bottom up
+# The tail sinks are drawn beside their pairs in the channels.
 set bias_rows [list \
-    [concat \
-        [pieces nmos tail1_i $w_tail1 $l_sink $ratio1 4 tail1_i gate1_i gnd] \
-        [pieces nmos tail1_q $w_tail1 $l_sink $ratio1 4 tail1_q gate1_q gnd]] \
-    [concat \
-        [pieces nmos tail2_i $w_tail2 $l_sink [expr {2 * $ratio2}] 2 tail2_i gate2_i gnd] \
-        [list [nmos master1 $w_sink $l_sink 1 master1_drain tail1_gate gnd] \
-              [nmos master1_shift 200 $l_sink 20 tail1_gate tail1_gate master1_drain] \
-              [nmos master2_shift 200 $l_sink 20 tail2_gate tail2_gate master2_drain] \
-              [nmos master2 $w_master2 $l_sink 2 master2_drain tail2_gate gnd]] \
-        [pieces nmos tail2_q $w_tail2 $l_sink [expr {2 * $ratio2}] 2 tail2_q gate2_q gnd]] \
+    [list \
+        [nmos master1 $w_sink $l_sink 1 master1_drain tail1_gate gnd] \
+        [nmos master1_shift 200 $l_sink 20 tail1_gate tail1_gate master1_drain] \
+        [nmos master2_shift 200 $l_sink 20 tail2_gate tail2_gate master2_drain] \
+        [nmos master2 $w_master2 $l_sink 2 master2_drain tail2_gate gnd]] \
     [list \
         [nmos ptat_master 10 1 5 iptat iptat vref] \
         [nmos ptat_copy 2.2 1 1 ptat_drain iptat vref] \
@@ -218,8 +212,8 @@ set bias_rows [list \
 ]
 
 # nets that leave the block, and the side of their spines
-set bias_left {tail1_i tail2_i}
-set bias_right {tail1_q tail2_q}
+set bias_left {gate1_i gate2_i}
+set bias_right {gate1_q gate2_q}
 set bias_both {vb1 vb2 band0 band1 band2 vcc gnd en qe_en iptat}
 
 # Count each channel's nets, so that every channel is just tall enough.

@@ -8,11 +8,13 @@ from pathlib import Path
 root = Path(__file__).resolve().parent.parent
 netlist = Path(sys.argv[1]) if len(sys.argv) > 1 else root / "build/extracted/emmlox_core.spice"
 
-# nets and their partners in the differential mode
+# nets and their partners in the differential mode; the tails of the gm1
+# (xinput) and gm2 (xregen) pairs have none
 pairs = [
     ("out_p", "out_n"), ("trap_p", "trap_n"),
     ("xinput_base_p", "xinput_base_n"), ("xregen_base_p", "xregen_base_n"),
-    ("tail1", None), ("tail2", None),
+    ("xinput_tail", None), ("xregen_tail", None),
+    ("xbank_sw0_p", "xbank_sw0_n"), ("xbank_sw1_p", "xbank_sw1_n"), ("xbank_sw2_p", "xbank_sw2_n"),
 ]
 ground = "gnd"
 scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
@@ -66,7 +68,6 @@ def estimates():
 # other names there.
 core_names = {
     "out_p": "outi_p", "out_n": "outi_n", "trap_p": "trapi_p", "trap_n": "trapi_n",
-    "tail1": "tail1_i", "tail2": "tail2_i",
 }
 
 

@@ -12,7 +12,8 @@ set samples [expr {[llength $argv] > 0 ? [lindex $argv 0] : 8}]
 set corner [expr {[llength $argv] > 1 ? [lindex $argv 1] : "tt"}]
 set jobs [expr {[llength $argv] > 2 ? [lindex $argv 2] : 4}]
 
-# Name each group by its block and device prefix
+# Name each group by its blocks and device prefixes. The tail sinks sit in
+# he_input and he_regen but belong to the bias group.
 set groups {
     gm1          {he_input {XQ_}}
     input_pass   {he_input {XCc XRt}}
@@ -20,15 +21,15 @@ set groups {
     regen_pass   {he_regen {XCa XCb XRb}}
     bank         {he_bank {X}}
     trap         {he_trap {X}}
-    bias         {he_bias {X}}
+    bias         {he_bias {X} he_input {Xtail} he_regen {Xtail}}
 }
 
 # Decide whether a device line stays mismatched
-proc in_group {cell name group_cell prefixes} {
-    if {$cell ne $group_cell} {
+proc in_group {cell name spec} {
+    if {![dict exists $spec $cell]} {
         return 0
     }
-    foreach prefix $prefixes {
+    foreach prefix [dict get $spec $cell] {
         if {[string match ${prefix}* $name]} {
             return 1
         }
@@ -39,7 +40,7 @@ proc in_group {cell name group_cell prefixes} {
 # Write one circuit copy for a group
 # Devices outside the group get mm_ok=0 and a dummy on gnd right after them,
 # so the dummy takes the skipped draw and every other instance keeps its own.
-proc write_copy {cell source target group_cell prefixes} {
+proc write_copy {cell source target spec} {
     set input [open $source]
     set lines [split [read $input] \n]
     close $input
@@ -52,7 +53,7 @@ proc write_copy {cell source target group_cell prefixes} {
         set fields [regexp -all -inline {\S+} $line]
         set device [lsearch -inline -regexp $fields {^(npn13G2|sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)$}]
         if {[string match X* [lindex $fields 0]] && $device ne ""
-                && ![in_group $cell [lindex $fields 0] $group_cell $prefixes]} {
+                && ![in_group $cell [lindex $fields 0] $spec]} {
             set position [lsearch -exact $fields $device]
             set nodes [lrange $fields 1 $position-1]
             set parameters [lrange $fields $position+1 end]
@@ -71,11 +72,10 @@ proc write_copy {cell source target group_cell prefixes} {
 file mkdir $build
 set names {all}
 foreach {group spec} $groups {
-    lassign $spec group_cell prefixes
     set folder [file join $build $group]
     file mkdir $folder
     foreach cell $cells {
-        write_copy $cell [file join $root circuits $cell.spice] [file join $folder $cell.spice] $group_cell $prefixes
+        write_copy $cell [file join $root circuits $cell.spice] [file join $folder $cell.spice] $spec
     }
     lappend names $group
 }
