@@ -80,12 +80,15 @@ $(LAYOUT_GDS) &: layout/emmlox_core.tcl layout/he_bias.tcl layout/extblock.py la
 build/layout/emmlox_core.spice: layout/lvs_netlist.tcl $(wildcard circuits/*.spice)
 	tclsh layout/lvs_netlist.tcl
 
-# extracted core for simulation, with each multi-finger MOS as one device
-pex: build/layout/emmlox_core_pex.spice
+# extracted core and bias block for simulation, each MOS as one device
+PEX := build/layout/emmlox_core_pex.spice build/layout/he_bias_pex.spice
 
-build/layout/emmlox_core_pex.spice: $(LAYOUT_GDS) build/layout/emmlox_core.spice layout/pex_netlist.py
-	$(SIGNOFF) extract signoff/emmlox_core.toml emmlox_core
-	$(PYTHON_EXE) layout/pex_netlist.py --ground-dc build/extracted/emmlox_core.spice $@
+pex: $(PEX)
+
+$(PEX) &: $(LAYOUT_GDS) build/layout/emmlox_core.spice layout/pex_netlist.py
+	$(SIGNOFF) extract signoff/emmlox_core.toml -D pex= emmlox_core he_bias
+	$(PYTHON_EXE) layout/pex_netlist.py --ground-dc build/extracted/emmlox_core.spice build/layout/emmlox_core_pex.spice
+	$(PYTHON_EXE) layout/pex_netlist.py build/extracted/he_bias.spice build/layout/he_bias_pex.spice
 
 # layout picture for the README
 layout-plot: build/layout/emmlox_core.gds

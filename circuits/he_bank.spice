@@ -2,10 +2,11 @@
 .subckt he_bank out_p out_n band0 band1 band2 vcc gnd
 
 * fixed tank capacitance
-* 20 fF across the tank, as two halves with opposite plates so that each
-* tank node carries one bottom plate.
-XCf_a out_p out_n cap_cmim w=2.6u l=2.6u
-XCf_b out_n out_p cap_cmim w=2.6u l=2.6u
+* 47 fF across the tank, as two halves with opposite plates so that each
+* tank node carries one bottom plate. It sets code 0 of the extracted core
+* at 31.7 GHz at tt.
+XCf_a out_p out_n cap_cmim w=4.0u l=4.0u
+XCf_b out_n out_p cap_cmim w=4.0u l=4.0u
 
 * feed drivers
 * The switch nodes follow the inverted bit, so an open switch has its
@@ -17,29 +18,29 @@ XMn1 band1_b band1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XMp2 band2_b band2 vcc vcc sg13_lv_pmos w=1u l=0.13u
 XMn2 band2_b band2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
-* branch 0, about 94 fF per side
-* Each switch is 0.55 times the width whose off-state capacitance equals the
-* series capacitance, because the drawn switch nodes add their wiring and
-* the open switch's strap coupling to that capacitance. The closed-branch Q
-* falls from near 32 to about 16 by the same estimate; this is what lets the
-* extracted core cover 26 to 30 GHz at every corner.
-XC0_p out_p sw0_p cap_cmim w=11.2u l=11.2u
-XC0_n out_n sw0_n cap_cmim w=11.2u l=11.2u
-XM0 sw0_p band0 sw0_n gnd sg13_lv_nmos w=184.32u l=0.13u ng=64
+* branch 0, about 99 fF per side
+* Every switch has 3.6 um fingers. Wider switches raise the closed-branch Q
+* but lower code 0, because each drawn switch node carries 75 to 96 fF of
+* wiring beside the switch's own off-state capacitance. At 3.6 um code 0 of
+* the extracted core sits at 30.9 GHz at slow, against the 30.5 GHz needed. The branch capacitors are sized on the extracted core for
+* even steps in 1/f^2, so the LSB is larger than half of the next branch.
+XC0_p out_p sw0_p cap_cmim w=11.49u l=11.49u
+XC0_n out_n sw0_n cap_cmim w=11.49u l=11.49u
+XM0 sw0_p band0 sw0_n gnd sg13_lv_nmos w=230.4u l=0.13u ng=64
 XR0_p sw0_p band0_b gnd rppd w=0.5u l=19u
 XR0_n sw0_n band0_b gnd rppd w=0.5u l=19u
 
-* branch 1, about 197 fF per side
-XC1_p out_p sw1_p cap_cmim w=16.19u l=16.19u
-XC1_n out_n sw1_n cap_cmim w=16.19u l=16.19u
-XM1 sw1_p band1 sw1_n gnd sg13_lv_nmos w=385.28u l=0.13u ng=128
+* branch 1, about 192 fF per side
+XC1_p out_p sw1_p cap_cmim w=16.0u l=16.0u
+XC1_n out_n sw1_n cap_cmim w=16.0u l=16.0u
+XM1 sw1_p band1 sw1_n gnd sg13_lv_nmos w=460.8u l=0.13u ng=128
 XR1_p sw1_p band1_b gnd rppd w=0.5u l=19u
 XR1_n sw1_n band1_b gnd rppd w=0.5u l=19u
 
-* branch 2, about 409 fF per side
-XC2_p out_p sw2_p cap_cmim w=23.37u l=23.37u
-XC2_n out_n sw2_n cap_cmim w=23.37u l=23.37u
-XM2 sw2_p band2 sw2_n gnd sg13_lv_nmos w=801.28u l=0.13u ng=256
+* branch 2, about 386 fF per side
+XC2_p out_p sw2_p cap_cmim w=22.7u l=22.7u
+XC2_n out_n sw2_n cap_cmim w=22.7u l=22.7u
+XM2 sw2_p band2 sw2_n gnd sg13_lv_nmos w=921.6u l=0.13u ng=256
 XR2_p sw2_p band2_b gnd rppd w=0.5u l=19u
 XR2_n sw2_n band2_b gnd rppd w=0.5u l=19u
 

@@ -3,8 +3,8 @@
 .subckt he_bias vcc gnd iptat en qe_en band0 band1 band2 vb1 vb2 gate1_i gate1_q gate2_i gate2_q
 
 * tail currents at tt
-.param tail1=5.5m
-.param tail2_base=1.07m tail2_step0=0.143m tail2_step1=0.286m tail2_step2=0.571m
+.param tail1=5.75m
+.param tail2_base=1.07m tail2_step0=0.143m tail2_step1=0.286m tail2_step2=0.75m
 .param tail2_ptat_share=0.68
 
 * rails at tt

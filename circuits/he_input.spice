@@ -12,7 +12,7 @@ XRt_p base_p vb1 gnd rppd w=10u l=1.65u
 XRt_n base_n vb1 gnd rppd w=10u l=1.65u
 
 * gm1 switching pair
-* Eight Nx=1 per side: 0.75 mA each at full switch. The low emitter
+* Eight Nx=1 per side: 0.72 mA each at full switch. The low emitter
 * resistance lets the pair switch at -10 dBm, which the flatness needs.
 XQ_pa out_n base_p tail gnd npn13G2 Nx=1
 XQ_pb out_n base_p tail gnd npn13G2 Nx=1
@@ -33,15 +33,15 @@ XQ_nh out_p base_n tail gnd npn13G2 Nx=1
 
 * tail sink
 * 160 fingers of the 2.5u by 0.3u master in he_bias, whose filtered gate
-* arrives on gate. 15 uA/um; from 0.25 to 0.18 V of drain the current
-* falls about 7 %.
+* arrives on gate. It runs at 14 uA/um, and from 0.25 to 0.18 V of drain
+* the current falls about 7 %.
 Xtail tail gate gnd gnd sg13_lv_nmos w=400u l=0.3u ng=160
 
 * estimated wiring, from the drawn channel's extraction
 XCw_bp base_p gnd cparasitic c=40f
 XCw_bn base_n gnd cparasitic c=40f
 * The tail sink sits beside the pair. Strapped from the central bias the
-* tail node measured about 290 fF, at which the pair stops limiting at 2f;
-* beside the pair it measures 68 fF, a third of it the sink's own strips.
+* tail node measured about 290 fF, at which the pair stops limiting at 2f.
+* Beside the pair it measures 68 fF, a third of it the sink's own strips.
 XCw_e tail gnd cparasitic c=68f
 .ends he_input

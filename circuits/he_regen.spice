@@ -35,7 +35,7 @@ XRb_n vb2 base_n gnd rppd w=0.5u l=19u
 XCw_bp base_p gnd cparasitic c=20f
 XCw_bn base_n gnd cparasitic c=20f
 * The tail sink sits beside the pair. Strapped from the central bias the
-* tail node measured about 290 fF, at which the pair stops limiting at 2f;
-* beside the pair it measures 32 fF.
+* tail node measured about 290 fF, at which the pair stops limiting at 2f.
+* Beside the pair it measures 32 fF.
 XCw_e tail gnd cparasitic c=32f
 .ends he_regen

@@ -15,9 +15,9 @@ set gm2_per_side 4
 set divider_top_side 8
 set divider_bottom_side 4
 set regen_feed {w 0.5 l 19}
-set fixed_side 2.6
-set branch_sides {11.2 16.19 23.37}
-set switch_widths {184.32 385.28 801.28}
+set fixed_side 4.0
+set branch_sides {11.49 16.0 22.7}
+set switch_widths {230.4 460.8 921.6}
 set switch_fingers {64 128 256}
 set switch_length 0.13
 set sink_finger {w 2.5 l 0.3}
@@ -490,8 +490,8 @@ proc switch_bars {name s near far channel finger} {
 # track of the low channel through a Metal3 bar and Metal4 links. The
 # drain vias sit on the lower part of each contact and the source vias on
 # the upper part, with contacts over 30 % of the finger, so that drain and
-# source strips do not run side by side over the whole finger; the sink
-# carries 34 uA a finger, so the fewer contacts cost nothing measurable.
+# source strips do not run side by side over the whole finger. The gm1 sink
+# carries about 36 uA a finger.
 proc sink {name fingers x y_edge s tail gate local low} {
     global sink_finger device_pins
     set keep [expr {$s > 0 ? "0" : "v"}]

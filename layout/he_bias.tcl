@@ -10,8 +10,8 @@
 # follow the schematic's expressions, so a retune is made here alone. The
 # check under the list stops the drawing when the two disagree.
 set bias_parameters {
-    tail1 5.5e-3
-    tail2_base 1.07e-3 tail2_step0 0.143e-3 tail2_step1 0.286e-3 tail2_step2 0.571e-3
+    tail1 5.75e-3
+    tail2_base 1.07e-3 tail2_step0 0.143e-3 tail2_step1 0.286e-3 tail2_step2 0.75e-3
     tail2_ptat_share 0.68
     ptat_rail 10.4e-6 flat_rail 22.1e-6 flat_ptat_share 0.54
     w_unit 2e-6 l_unit 1e-6

@@ -8,10 +8,11 @@ MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
-# Nets that carry no RF: supplies, control pins, the bias block and the bank
-# feeds. A coupling between two of them, or to vcc, acts as a capacitance to
-# ground at RF.
-DC_NETS = re.compile(r"^(vcc|gnd|en|qe_en|iptat|xbias_\w+|xch[iq]_xbank_band[0-2]_b)$")
+# Nets that carry no RF: supplies, control pins, the bias block, the tail
+# sink gates and the bank feeds. A coupling between two of them, or to vcc,
+# acts as a capacitance to ground at RF. The band lines are left out,
+# because they reach the switch gates through nothing but wire.
+DC_NETS = re.compile(r"^(vcc|gnd|en|qe_en|iptat|gate[12]_[iq]|xbias_\w+|xch[iq]_xbank_band[0-2]_b)$")
 
 
 def number(text):
