@@ -15,9 +15,9 @@ set gm2_per_side 4
 set divider_top_side 8
 set divider_bottom_side 4
 set regen_feed {w 0.5 l 19}
-set fixed_side 4.0
+set fixed_side 3.6
 set branch_sides {11.49 16.0 22.7}
-set switch_widths {230.4 460.8 921.6}
+set switch_widths {256 512 1024}
 set switch_fingers {64 128 256}
 set switch_length 0.13
 set sink_finger {w 2.5 l 0.3}
