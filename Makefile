@@ -55,7 +55,7 @@ clean:
 
 # I/Q phase spread split by device group, 8 samples at tt
 phase-split:
-	tclsh tools/phase_split.tcl 8 tt 4
+	tclsh tools/phase_split.tcl 8 tt 3
 
 # drawn core: Magic in batch, then EXTBlock over the rppd resistors
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

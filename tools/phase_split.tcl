@@ -10,7 +10,7 @@ set build [file join $root build phase_split]
 set cells {he_input he_regen he_bank he_trap he_bias}
 set samples [expr {[llength $argv] > 0 ? [lindex $argv 0] : 8}]
 set corner [expr {[llength $argv] > 1 ? [lindex $argv 1] : "tt"}]
-set jobs [expr {[llength $argv] > 2 ? [lindex $argv 2] : 4}]
+set jobs [expr {[llength $argv] > 2 ? [lindex $argv 2] : 3}]
 
 # Name each group by its block and device prefix
 set groups {
