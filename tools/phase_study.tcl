@@ -1,0 +1,162 @@
+#!/usr/bin/env tclsh
+# Study copies for the I/Q phase attempts
+
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cells {he_input he_regen he_bank he_trap he_bias}
+set decks {function band regen ringdown}
+
+# Edits of each attempt: file, old text, new text
+# A cell file is one of circuits/, any other is one of benches/. Every old
+# text must occur exactly once, so that a changed circuit stops the script
+# instead of leaving an attempt half applied.
+
+# two gm2 devices per side
+set gm2_cut {
+    he_regen.spice
+    "* Four Nx=1 per side, so that the emitter resistance degenerates little and\n* four area draws average per side.\n"
+    "* Two Nx=1 per side. Their emitter resistance lowers the small-signal g,\n* and fewer area draws sit on each tank node.\n"
+    he_regen.spice
+    "XQ_pc out_p base_p tail gnd npn13G2 Nx=1\nXQ_pd out_p base_p tail gnd npn13G2 Nx=1\n"
+    ""
+    he_regen.spice
+    "XQ_nc out_n base_n tail gnd npn13G2 Nx=1\nXQ_nd out_n base_n tail gnd npn13G2 Nx=1\n"
+    ""
+}
+
+# four gm1 devices per side behind a 2 x 100 ohm termination
+set gm1_cut {
+    he_input.spice
+    "* 50 ohm per side halves the base swing against an open input.\n"
+    "* 100 ohm per side gives two thirds of the open-input base swing.\n"
+    he_input.spice
+    "XRt_p base_p vb1 gnd rppd w=10u l=1.65u"
+    "XRt_p base_p vb1 gnd rppd w=10u l=3.58u"
+    he_input.spice
+    "XRt_n base_n vb1 gnd rppd w=10u l=1.65u"
+    "XRt_n base_n vb1 gnd rppd w=10u l=3.58u"
+    he_input.spice
+    "* Eight Nx=1 per side: 0.75 mA each at full switch. The low emitter\n* resistance lets the pair switch at -10 dBm, which the flatness needs.\n"
+    "* Four Nx=1 per side. The larger base swing lets the pair switch at\n* -10 dBm with fewer area draws on each tank node.\n"
+    he_input.spice
+    "XQ_pe out_n base_p tail gnd npn13G2 Nx=1\nXQ_pf out_n base_p tail gnd npn13G2 Nx=1\nXQ_pg out_n base_p tail gnd npn13G2 Nx=1\nXQ_ph out_n base_p tail gnd npn13G2 Nx=1\n"
+    ""
+    he_input.spice
+    "XQ_ne out_p base_n tail gnd npn13G2 Nx=1\nXQ_nf out_p base_n tail gnd npn13G2 Nx=1\nXQ_ng out_p base_n tail gnd npn13G2 Nx=1\nXQ_nh out_p base_n tail gnd npn13G2 Nx=1\n"
+    ""
+}
+
+# Widen the fixed capacitor halves to re-centre the codes
+proc fixed_cap {width} {
+    return [list \
+        he_bank.spice "XCf_a out_p out_n cap_cmim w=2.6u l=2.6u" "XCf_a out_p out_n cap_cmim w=$width l=$width" \
+        he_bank.spice "XCf_b out_n out_p cap_cmim w=2.6u l=2.6u" "XCf_b out_n out_p cap_cmim w=$width l=$width"]
+}
+
+# Set the gm2 tail and its code steps
+proc gm2_tail {base step0 step1 step2} {
+    return [list he_bias.spice \
+        ".param tail2_base=1.07m tail2_step0=0.143m tail2_step1=0.286m tail2_step2=0.571m" \
+        ".param tail2_base=$base tail2_step0=$step0 tail2_step1=$step1 tail2_step2=$step2"]
+}
+
+# attempts, re-centred
+# The gm2 tails of gm1_four and both_cut are cut until code 1 has about the
+# small-signal Q_eff of the present circuit, because the fewer gm1 devices
+# load the tank less.
+set studies [dict create \
+    gm2_two [concat $gm2_cut [fixed_cap 2.98u]] \
+    gm1_four [concat $gm1_cut [fixed_cap 3.19u] [gm2_tail 0.856m 0.114m 0.229m 0.457m]] \
+    both_cut [concat $gm2_cut $gm1_cut [fixed_cap 3.49u] [gm2_tail 0.9m 0.12m 0.24m 0.48m]]]
+
+# List the attempts
+proc usage {} {
+    puts stderr "usage: tclsh tools/phase_study.tcl NAME\n       attempts: [join [dict keys $::studies] {, }]"
+    exit 2
+}
+
+proc occurrences {text old} {
+    set count 0
+    set start 0
+    while {[set at [string first $old $text $start]] >= 0} {
+        incr count
+        set start [expr {$at + [string length $old]}]
+    }
+    return $count
+}
+
+# Apply one attempt's edits to a text
+proc apply_edits {name file text edits} {
+    foreach {target old new} $edits {
+        if {$target ne $file} {
+            continue
+        }
+        set count [occurrences $text $old]
+        if {$count != 1} {
+            puts stderr "phase study: $name: \"$old\" occurs $count times in $file"
+            exit 1
+        }
+        set text [string map [list $old $new] $text]
+    }
+    return $text
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+if {[llength $argv] != 1 || ![dict exists $studies [lindex $argv 0]]} {
+    usage
+}
+set name [lindex $argv 0]
+set edits [dict get $studies $name]
+set folder [file join $root build study $name]
+file mkdir $folder
+puts "phase study: writing build/study/$name"
+
+# Copy the cells with their edits
+foreach cell $cells {
+    set text [read_text [file join $root circuits $cell.spice]]
+    write_text [file join $folder $cell.spice] [apply_edits $name $cell.spice $text $edits]
+}
+
+# Copy the bench elements and point the decks at them
+foreach part {lib core_tb} {
+    set text [read_text [file join $root benches $part.spice]]
+    write_text [file join $folder $part.spice] [apply_edits $name $part.spice $text $edits]
+}
+foreach deck $decks {
+    set text [read_text [file join $root benches $deck.spice]]
+    foreach part {lib core_tb} {
+        set text [string map [list "\$ROOT/benches/$part.spice" "\$ROOT/build/study/$name/$part.spice"] $text]
+    }
+    write_text [file join $folder $deck.spice] $text
+}
+
+# Write the configuration
+set config [open [file join $root build study $name.toml] w]
+puts $config "include = \"signoff/emmlox.limits.toml\""
+puts $config "name = \"emmlox\""
+puts $config "\[library\]"
+puts $config "cells = \[[join [lmap cell $cells {string cat \" $cell \"}] {, }]\]"
+puts $config "schematic = \"build/study/$name/{cell}.spice\""
+foreach deck $decks {
+    puts $config "\[\[bench\]\]"
+    puts $config "name = \"$deck\""
+    puts $config "deck = \"build/study/$name/$deck.spice\""
+    if {$deck ne "regen"} {
+        puts $config "post = \"tclsh benches/${deck}_post.tcl\""
+    }
+}
+close $config
+puts "phase study: wrote build/study/$name.toml"
