@@ -28,7 +28,7 @@ Each row is one `signoff sim` run of the function bench with 16 mismatch samples
 | gm2_two | tt | 3.77 | 1.68 | 2 | 19.87 | 1372 | `signoff sim build/study/gm2_two.toml function --corner tt --samples 16 -j 3 --out build/study/out/gm2_two_function_tt` |
 | gm2_two | slow | 4.26 | 1.91 | 2 | | 1555 | `signoff sim build/study/gm2_two.toml function --corner slow --samples 16 -j 3 --out build/study/out/gm2_two_function_slow` |
 | gm2_two | fast | 3.60 | 1.57 | 1 | | 1669 | `signoff sim build/study/gm2_two.toml function --corner fast --samples 16 -j 3 --out build/study/out/gm2_two_function_fast` |
-| gm2_two_plain | tt | 4.08 | 1.90 | 2 | 19.87 | 1253 | `signoff sim build/study/gm2_two_plain.toml function --corner tt --samples 16 -j 3 --out build/study/out/gm2_two_plain_function_tt` |
+| gm2_two_plain | tt | 4.08 | 1.90 | 2 | 19.87 | 1253 | `signoff sim build/study/gm2_two.toml function --corner tt --samples 16 -j 3 --out build/study/out/gm2_two_function_tt`, run while that copy had no dummies, its folder then renamed to `gm2_two_plain_function_tt`; `build/study/gm2_two_plain.toml` now holds the same copy |
 | gm1_four | tt | 4.02 | 1.80 | 2 | 19.18 | 1346 | `signoff sim build/study/gm1_four.toml function --corner tt --samples 16 -j 3 --out build/study/out/gm1_four_function_tt` |
 | both_cut | tt | 3.75 | 1.59 | 1 | 19.26 | 1493 | `signoff sim build/study/both_cut.toml function --corner tt --samples 16 -j 3 --out build/study/out/both_cut_function_tt` |
 
@@ -45,7 +45,7 @@ Each cell gives the band bench's gain, then its flatness, in dB, worst over -10,
 
 ## Stability
 
-The regen bench at tt (`signoff sim build/study/NAME.toml regen --corner tt -j 1 --out build/study/out/NAME_regen_tt`, about 15 s each) gives these small-signal figures.
+The regen bench at tt (`signoff sim build/study/NAME.toml regen --corner tt -j 1 --out build/study/out/NAME_regen_tt`, about 15 s each) gives these small-signal figures. The present row comes from `signoff sim signoff/emmlox.toml regen --corner tt -j 1 --out build/study/out/present_regen_tt`, and the attempts' rows from their copies before the dummies were added, which are the same nominal circuits.
 
 | Attempt | Largest g (stability row) | Q_eff, code 0 | Q_eff, code 1 | Q_eff, code 7 |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ The regen bench at tt (`signoff sim build/study/NAME.toml regen --corner tt -j 1
 | gm1_four | 0.560 | 31.5 | 29.5 | 23.5 |
 | both_cut | 0.553 | 31.1 | 28.7 | 21.6 |
 
-No ring-down run was made. Ring-down settles in 1.6 to 1.9 ns in the sign-off run against a 5 ns limit, and its time follows Q_eff, which rises by at most 4 % (gm1_four, code 0).
+No ring-down run was made. Ring-down settles in 1.56 to 1.87 ns in the sign-off run against a 5 ns limit, and its time follows Q_eff, which rises by at most 4 % (gm1_four, code 0).
 
 ## Reading
 
