@@ -2,7 +2,7 @@
 
 The phase split (`runs/phase_split.md`) puts almost all of the phase spread at the -10 dBm centre point near 30 GHz on the npn area draws of the two pairs. The gm2 group gives 1.94 deg rms and the gm1 group 1.55 deg rms over the 8 samples at tt, against 2.58 deg for the whole circuit. The two groups' signed errors add up to the whole circuit's within 0.1 deg in every sample, and the passives, the bank and the bias together stay under 0.3 deg rms. Each attempt below therefore takes area draws off the tank nodes.
 
-Every figure comes from the schematic with the drawn channel's estimated wire loads. `tclsh tools/phase_study.tcl NAME` writes the study copy to `build/study/NAME/` and its configuration to `build/study/NAME.toml`, and `circuits/` is not changed.
+The split and the attempts ran on the circuit before the tail sinks moved into the channels and the bank was re-centred on the extracted core: tail sinks in he_bias, switches of 335, 700 and 1458 um, a 20 fF fixed capacitor, a gm1 tail of 5.5 mA and a gm2 MSB leg of 0.571 mA. The script's edits match that circuit's text, so it stops on the present one. Every figure comes from the schematic with the drawn channel's estimated wire loads. `tclsh tools/phase_study.tcl NAME` writes the study copy to `build/study/NAME/` and its configuration to `build/study/NAME.toml`, and `circuits/` is not changed.
 
 ## Attempts
 
