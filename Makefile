@@ -11,10 +11,10 @@ SIGNOFF := signoff
 CROSSINGS ?= slow_hot fast_hot_low ss_bcs_cold ff_wcs_hot
 BENCHES ?= bias regen band
 
-.PHONY: sim test unit signoff pending mismatch crossings phase-split trap-q12 bias-dc cases clean pex
+.PHONY: sim test unit signoff pending mismatch crossings phase-split trap-q12 bias-dc cases clean pex schematic
 
 # whole circuit at typical, with progress and a table of its figures
-sim:
+sim: pex
 	tclsh tools/figures.tcl sim $(CONFIG) function tt --samples 0
 
 test: unit signoff pending
@@ -31,12 +31,21 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# every bench on the schematic with estimated wire loads, three corners, no
+# mismatch, for the README's schematic column; a missed row does not stop it
+schematic:
+	for bench in regen bias function ringdown band; do \
+		echo "schematic: $$bench"; \
+		$(SIGNOFF) sim runs/schematic.toml $$bench --samples 0 --out build/schematic/$$bench > build/schematic.$$bench.log 2>&1; \
+		grep '^row' build/schematic.$$bench.log; \
+	done
+
 # early phase record: 16 mismatch samples at typical
-mismatch:
+mismatch: pex
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --samples 16
 
 # each block's shortest bench at the crossings, outside CI
-crossings:
+crossings: pex
 	tclsh tools/figures.tcl crossings runs/crossings.toml runs/crossings.md \
 		"$(CROSSINGS)" "$(BENCHES)" \
 		"make crossings CROSSINGS='$(CROSSINGS)' BENCHES='$(BENCHES)'"
@@ -95,5 +104,5 @@ layout-plot: build/layout/emmlox_core.gds
 	$(PYTHON_EXE) doc/figures/layout_plot.py build/layout/emmlox_core.gds doc/figures/layout.png 1800
 
 # band bench at tt with the trap inductor's Q at 28 GHz lowered to 12
-trap-q12:
+trap-q12: pex
 	tclsh tools/trap_q12.tcl

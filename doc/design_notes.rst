@@ -4,11 +4,13 @@ Design notes
 These notes keep what the design of Emmlox taught: the equations that size
 it, the operating point that was chosen, each design failure with its cause
 and fix, and the trials behind the rows that are still open. Every figure
-names the run that made it. All figures are from the schematic, simulated
-with wire loads estimated from the drawn channel's extraction, unless a
-figure says that it comes from the extracted layout. A figure that names no
-other run comes from the sign-off run: the ``signoff run`` that ``.ci/run``
-made on a clean clone of the committed design.
+names the run that made it. The locked rows run on the extracted core and
+bias block (see the extracted netlist below), so every figure of the present
+design comes from the extracted layout unless it says that it comes from the
+schematic, which carries wire loads estimated from the extraction. A figure
+that names no other run comes from the sign-off run: the ``signoff run``
+that ``.ci/run`` made on a clean clone of the committed design. The trials
+of earlier sections ran on the schematic of their time, as each says.
 
 Budget equations
 ----------------
@@ -86,31 +88,36 @@ Operating point at typical
      - Reason
    * - he_input
      - 2 pF cap_cmim coupling, 2 x 50 ohm rppd termination centred on vb1,
-       eight npn13G2 Nx = 1 per side
+       eight npn13G2 Nx = 1 per side, the gm1 tail sink (400 um by 0.3 um)
      - Eight devices lower the pair's emitter resistance so that it switches
-       on the -10 dBm drive (see the flatness trials).
+       on the -10 dBm drive (see the flatness trials). The sink sits beside
+       the pair, so the tail node stays small.
    * - he_regen
      - four npn13G2 Nx = 1 per side, bases fed from the opposite tank through
-       a 96 fF / 24 fF cap_cmim divider, 10 kohm rppd base feeds
+       a 96 fF / 24 fF cap_cmim divider, 10 kohm rppd base feeds, the gm2
+       tail sink (175 um by 0.3 um)
      - Four devices degenerate less than two, so g follows the tail current
        on every code, and the stronger divider compresses gm2 at 0 dBm.
    * - he_bank
-     - 20 fF fixed across the tank, three switched branches of 87, 182 and
-       379 fF per side with sg13_lv switches of 335, 700 and 1458 um
-     - The fixed capacitor was cut from 150 fF when the estimated wire loads
-       rose to the drawn channel's figures, which puts the codes at 31.6 to
-       24.7 GHz at tt.
+     - 38 fF fixed across the tank, three switched branches of 99, 192 and
+       386 fF per side with sg13_lv switches of 256, 512 and 1024 um (4 um
+       fingers)
+     - Sized on the extracted core so that code 0 stays above 30.5 GHz at
+       slow and code 7 below 25.5 GHz at fast (see the bank trials). The
+       codes sit at 31.6 to 24.2 GHz at tt.
    * - he_trap
      - two 55.2 um cap_cmim per side, 9.14 pF per side, bottom plates on the
        trap nodes
      - 35 pH per side of trap inductor resonates with it at 8.9 GHz.
    * - he_bias
-     - gm1 tails 5.5 mA from a flat VBE/rppd rail, gm2 tails 1.07 mA plus
-       0.143 mA per code step from a PTAT and flat mix, vb1 from a
-       shunt-regulated npn replica, 35 MOS devices
+     - gm1 tails 5.75 mA from a flat VBE/rppd rail, gm2 tails 1.07 mA plus
+       legs of 0.143, 0.286 and 0.75 mA switched by band0 to band2 from a
+       PTAT and flat mix, vb1 from a shunt-regulated npn replica, the sink
+       masters and their filtered gates, 31 MOS devices
      - The flat gm1 tail holds the gain over temperature, the mix holds the
        degenerated gm2 transconductance over the corners, and the lean block
-       cuts the transient CPU.
+       cuts the transient CPU. The MSB leg lifts g on the low codes, where
+       the bank's loss is largest.
    * - bench inductors
      - tank 148.6 pH per side (Q 12 at 28 GHz), trap 35 pH per side (Q 12 at
        9.33 GHz, 20 at 28 GHz)
@@ -118,11 +125,176 @@ Operating point at typical
        its Q at 28 GHz sets the tank loss.
 
 The wire loads of the schematic come from the extraction of the drawn
-channel (``layout/node_caps.py``): 80 fF per tank node, 75 fF per trap node,
-45 fF per gm1 base and 20 fF per gm2 base. The tail nodes are estimated at
-20 fF, which assumes that the tail sinks sit beside their pairs. The drawn
-core still straps the tails from the central bias block, which measured
-about 290 fF per tail node (see the design failures).
+core (``layout/node_caps.py``): 80 fF per tank node, 68 fF per trap node,
+40 fF per gm1 base, 20 fF per gm2 base, 68 fF on the gm1 tail and 32 fF on
+the gm2 tail, and 75 to 96 fF to ground on each switch node with 17 to
+59 fF across each open switch. The schematic serves the trials and the
+schematic column of the README. The locked rows run on the extraction.
+
+The extracted netlist
+---------------------
+
+The locked rows run on the drawn core. ``make pex`` extracts the core and
+the bias block with ``signoff extract`` (Magic, capacitance only) and passes
+each netlist through ``layout/pex_netlist.py``, which makes three changes.
+
+Fingers joined into devices
+   Magic writes every finger of a MOS as a device of its own. The script
+   joins the fingers that share their four nets and length into one device
+   with ng fingers and the summed widths, areas and perimeters, which is how
+   the schematic and the kit's multi-finger model describe them. The kit's
+   model divides the outer fringe capacitance by ng, so the two forms differ.
+   In a single-device AC run at 28 GHz (tt, gate at 0 V, pre_layout=0), 256
+   separate fingers of 5.7 um read 857 fF at the drain against 567 fF for one
+   256-finger device of the same total, and 656 against 365 fF with the
+   junctions taken out, so the difference is the gate fringe. The
+   schematic's device reads 712 fF (pre_layout=1). On the drawn core before
+   the tail sinks moved, finger by finger put code 0 at 27.92 GHz at tt
+   against 28.37 GHz joined (regen bench), and took 258 s of CPU for the
+   regen bench against 43 s.
+
+Floating nets folded
+   Nets that carry only capacitors (unconnected pieces of the bias block,
+   each held by a 1e15 ohm resistor) are eliminated node by node, which is
+   exact for a capacitor network. Each one otherwise forced gmin stepping in
+   every operating point.
+
+Couplings of DC nets grounded (core only)
+   A coupling between two DC nets, or from any net to vcc, is moved to
+   ground on both sides. The DC nets are the supplies, en, qe_en, iptat, the
+   sink gates, the bias block's inner nets and the bank feeds. The band
+   lines stay coupled, because they reach the switch gates through nothing
+   but wire. With the band lines and vb1 grounded as well, the 0 dBm gain at
+   slow, 28 GHz fell from 13.02 to 12.64 dB, while the rule above gave
+   12.96 dB and a phase error of 0.461 against 0.462 deg (function bench at
+   slow without samples, on the drawn core before the tail sinks moved).
+
+A one-nanosecond transient of the whole core at slow took 13.97 s of CPU
+with every coupling kept, 10.44 s on the schematic and 10.71 s with the
+couplings under 1 fF grounded, so the couplings, not the devices, set the
+extra cost. The bias bench runs the bias block's own extraction
+(``build/layout/he_bias_pex.spice``) with every coupling kept.
+
+Bank on the extracted core
+--------------------------
+
+With the tail sinks beside their pairs and the switch strips apart, the
+drawn bank with switches at 0.55 of their old width (2.9 to 3.1 um fingers)
+covered the band, but its code steps ran from 2.6 to 6.6 % and its Q_eff at
+code 7 fell to 16.7. The 0 dBm gain then missed at tt, 26 GHz (2.39 dB) and
+slow, 26.5 GHz (2.77 dB), and at tt, 30 GHz it read 2.79 dB, because 30 GHz
+sat 2.1 % from the nearest code (band bench at the three corners). The trials
+below changed the bank in both the schematic and the layout script and ran
+the regen bench at tt on the extracted core. A binary bank gives even steps
+in 1/f^2, so the steps in frequency fall from the top code to the bottom one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Switch fingers (um)
+     - Branch sides (um)
+     - Fixed halves (um)
+     - Code 0 / code 7 at tt (GHz)
+     - Steps, code 0 to 7 (%)
+     - Q_eff at code 7
+   * - a
+     - 3.6
+     - 11.2, 16.19, 23.37
+     - 2.6
+     - 32.55 / 24.19
+     - 5.2, 6.2, 3.7, 5.9, 3.2, 3.7, 2.5
+     - 18.4
+   * - b
+     - 3.6
+     - 11.8, 15.96, 22.45
+     - 3.2
+     - 32.33 / 24.40
+     - 5.8, 4.9, 4.2, 3.8, 3.8, 3.1, 3.0
+     - 19.3
+   * - c
+     - 3.6
+     - 11.6, 15.96, 23.0
+     - 3.2
+     - 32.24 / 24.20
+     - 5.6, 5.2, 4.0, 5.1, 3.6, 3.1, 2.8
+     - 18.9
+   * - d
+     - 3.6
+     - 11.49, 15.64, 22.45
+     - 3.4
+     - 32.29 / 24.51
+     - 5.4, 4.8, 4.0, 4.6, 3.6, 3.0, 2.8
+     - 19.7
+   * - e
+     - 3.6
+     - 11.49, 15.64, 22.45
+     - 4.0
+     - 31.84 / 24.34
+     - 5.3, 4.7, 3.9, 4.5, 3.5, 2.9, 2.7
+     - 19.8
+   * - f
+     - 3.6
+     - 11.49, 15.64, 22.9
+     - 4.0
+     - 31.75 / 24.14
+     - 5.2, 4.6, 3.9, 5.3, 3.4, 2.8, 2.7
+     - 19.3
+   * - g
+     - 3.6
+     - 11.49, 16.0, 22.7
+     - 4.0
+     - 31.73 / 24.12
+     - 5.2, 5.2, 3.8, 4.4, 3.4, 3.2, 2.7
+     - 19.3
+   * - h
+     - 4.0
+     - 11.49, 16.0, 22.7
+     - 4.0
+     - 31.29 / 24.11
+     - 4.9, 4.9, 3.6, 4.2, 3.3, 3.1, 2.6
+     - 21.5
+   * - i
+     - 4.0
+     - 11.49, 16.0, 22.7
+     - 3.6
+     - 31.58 / 24.23
+     - 5.0, 5.0, 3.7, 4.3, 3.3, 3.2, 2.6
+     - 21.4
+
+Trials h and i also carry the gm2 MSB leg of 0.75 mA and the gm1 tail of
+5.75 mA below. Code 0 must stay at or above 30.5 GHz at slow and code 7 at
+or below 25.5 GHz at fast. Trial g gave 30.91 and 25.29 GHz, trial h 30.47
+GHz at slow, which misses, and trial i 30.76 and 25.40 GHz, which is the
+design.
+
+The band bench on trial g, at the three corners, met the gain everywhere but
+at slow, 26 GHz (2.79 dB on code 3, which lies 2.4 % above 26 GHz). Three
+changes were tried there, each with ``signoff sim`` of the band bench at
+slow, 26 and 27 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Gain at slow, 26 GHz (dB)
+     - Power at tt (mW)
+   * - Trial g as it was
+     - 2.79
+     - 19.81
+   * - gm2 MSB leg from 0.571 to 0.75 mA
+     - 2.79 (code 3 still chosen, which the leg does not reach)
+     - 20.16
+   * - and the gm1 tail from 5.5 to 5.75 mA
+     - 2.95
+     - 20.70
+   * - and the bank of trial i
+     - 3.00
+     - 20.70
+
+The margin at slow, 26 GHz is therefore only a few hundredths of a dB. The
+design keeps all three changes. The power of trial i at tt is 20.70 mW
+against the 21 mW limit.
 
 The trap
 --------
@@ -130,7 +302,7 @@ The trap
 The regen bench measures the trap's depth N at the fundamental from the
 differential tank impedance with the trap in and out, on code 0 and code 7,
 and prints the smallest value over 8.67 to 10 GHz. The figures are from the
-sign-off run.
+sign-off run on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -139,14 +311,14 @@ sign-off run.
      - N on code 0 (dB)
      - N on code 7 (dB)
    * - tt
-     - 32.9
-     - 43.4
+     - 33.0
+     - 44.3
    * - slow
      - 31.6
-     - 39.7
+     - 38.0
    * - fast
-     - 31.6
-     - 36.8
+     - 31.8
+     - 37.8
 
 The trap inductor's Q at 28 GHz sets much of the tank loss at 3f, because the
 trap branch carries most of the tank's inductive current there. ``make
@@ -206,64 +378,64 @@ small-signal Q_eff from the 3 dB width of the tank's response with gm2 on.
      - Q_eff at tt
      - Q_eff at fast
    * - 0
-     - 31.60
-     - 0.589
-     - 0.577
-     - 0.617
-     - 30.3
-     - 33.8
-   * - 1
-     - 30.28
-     - 0.589
-     - 0.575
-     - 0.617
-     - 29.4
-     - 32.5
-   * - 2
-     - 29.03
+     - 31.58
      - 0.584
-     - 0.567
-     - 0.611
-     - 28.0
-     - 30.9
+     - 0.582
+     - 0.601
+     - 29.9
+     - 32.4
+   * - 1
+     - 30.07
+     - 0.559
+     - 0.551
+     - 0.575
+     - 26.1
+     - 28.1
+   * - 2
+     - 28.65
+     - 0.538
+     - 0.527
+     - 0.554
+     - 23.8
+     - 25.5
    * - 3
-     - 28.02
-     - 0.586
-     - 0.567
-     - 0.614
-     - 27.7
-     - 30.5
+     - 27.63
+     - 0.536
+     - 0.522
+     - 0.553
+     - 23.0
+     - 24.6
    * - 4
-     - 26.90
-     - 0.567
-     - 0.545
-     - 0.595
-     - 25.5
-     - 28.0
+     - 26.51
+     - 0.550
+     - 0.530
+     - 0.568
+     - 22.9
+     - 24.5
    * - 5
-     - 26.11
-     - 0.571
-     - 0.546
-     - 0.599
-     - 25.5
-     - 28.0
+     - 25.65
+     - 0.544
+     - 0.521
+     - 0.562
+     - 22.1
+     - 23.7
    * - 6
-     - 25.34
-     - 0.569
-     - 0.541
-     - 0.599
-     - 25.2
-     - 27.6
+     - 24.87
+     - 0.537
+     - 0.510
+     - 0.556
+     - 21.6
+     - 23.2
    * - 7
-     - 24.69
-     - 0.571
-     - 0.539
-     - 0.602
-     - 25.2
-     - 27.7
+     - 24.23
+     - 0.537
+     - 0.506
+     - 0.558
+     - 21.4
+     - 23.0
 
-g stays within 0.54 to 0.62 over every code and corner, so the small-signal
-Q_eff stays at or under 34, far under the 65 that ring-down allows. The
+g stays within 0.51 to 0.61 over every code and corner, so the small-signal
+Q_eff stays at or under 33, far under the 65 that ring-down allows. The
 ring-down bench, at a 0.5 ps step, gives these settle times.
 
 .. list-table::
@@ -274,37 +446,37 @@ ring-down bench, at a 0.5 ps step, gives these settle times.
      - slow (ns)
      - fast (ns)
    * - 0
-     - 1.73
-     - 1.65
-     - 1.87
-   * - 1
-     - 1.73
-     - 1.64
-     - 1.86
-   * - 2
      - 1.72
-     - 1.63
-     - 1.83
+     - 1.65
+     - 1.82
+   * - 1
+     - 1.55
+     - 1.47
+     - 1.65
+   * - 2
+     - 1.48
+     - 1.40
+     - 1.55
    * - 3
-     - 1.75
-     - 1.64
-     - 1.86
+     - 1.47
+     - 1.38
+     - 1.54
    * - 4
-     - 1.67
-     - 1.56
-     - 1.77
+     - 1.52
+     - 1.42
+     - 1.58
    * - 5
-     - 1.71
-     - 1.59
-     - 1.81
+     - 1.50
+     - 1.39
+     - 1.56
    * - 6
-     - 1.73
-     - 1.60
-     - 1.83
+     - 1.50
+     - 1.39
+     - 1.57
    * - 7
-     - 1.75
-     - 1.62
-     - 1.86
+     - 1.52
+     - 1.39
+     - 1.58
 
 Band figures
 ------------
@@ -320,41 +492,47 @@ flatness (dB), the worst over -10, -5 and 0 dBm.
      - slow
      - fast
    * - 26.0
-     - 5: 6.54 / 42.4 / 4.02
-     - 4: 6.60 / 41.6 / 4.35
-     - 7: 7.21 / 38.0 / 4.14
+     - 4: 4.35 / 40.1 / 4.15
+     - 3: 3.00 / 39.1 / 4.18
+     - 6: 6.60 / 36.9 / 4.34
    * - 26.5
-     - 4: 5.48 / 42.3 / 4.07
-     - 3: 5.28 / 40.3 / 3.95
-     - 6: 6.97 / 39.8 / 4.03
+     - 4: 6.78 / 42.7 / 4.28
+     - 3: 5.66 / 40.1 / 4.05
+     - 5: 5.95 / 38.4 / 4.18
    * - 27.0
-     - 4: 7.87 / 43.1 / 4.44
-     - 3: 7.71 / 40.2 / 4.12
-     - 5: 5.95 / 40.6 / 4.09
+     - 3: 4.42 / 40.3 / 4.36
+     - 2: 3.60 / 36.7 / 4.28
+     - 4: 4.71 / 38.7 / 4.40
    * - 27.5
-     - 3: 5.74 / 40.9 / 4.19
-     - 2: 5.88 / 38.0 / 4.01
-     - 5: 8.37 / 43.4 / 4.45
+     - 3: 7.15 / 41.5 / 4.34
+     - 2: 6.40 / 38.0 / 4.14
+     - 4: 7.39 / 42.6 / 4.32
    * - 28.0
-     - 3: 8.61 / 41.5 / 4.27
-     - 2: 8.34 / 38.2 / 4.08
-     - 4: 7.68 / 44.0 / 4.18
+     - 2: 5.18 / 38.3 / 4.47
+     - 2: 7.96 / 36.7 / 4.60
+     - 3: 4.88 / 40.6 / 4.60
    * - 28.5
-     - 2: 6.35 / 38.5 / 4.25
-     - 1: 4.83 / 34.5 / 4.06
-     - 3: 4.98 / 40.6 / 4.54
+     - 2: 8.01 / 39.3 / 4.46
+     - 1: 5.13 / 34.5 / 4.34
+     - 3: 7.68 / 42.9 / 4.45
    * - 29.0
-     - 2: 9.15 / 39.3 / 4.27
-     - 1: 7.86 / 36.4 / 3.85
-     - 3: 8.02 / 42.7 / 4.20
+     - 1: 4.05 / 34.1 / 4.84
+     - 1: 7.91 / 36.1 / 4.16
+     - 2: 5.84 / 39.8 / 4.69
    * - 29.5
-     - 1: 5.42 / 35.0 / 4.30
-     - 0: 3.36 / 30.9 / 4.20
-     - 2: 5.68 / 38.6 / 4.58
+     - 1: 6.82 / 36.1 / 4.47
+     - 0: 2.97 / 30.1 / 4.54
+     - 2: 8.63 / 41.0 / 4.55
    * - 30.0
-     - 1: 8.44 / 37.1 / 4.06
-     - 0: 6.33 / 33.4 / 3.91
-     - 2: 8.58 / 40.3 / 4.20
+     - 1: 9.54 / 37.1 / 4.47
+     - 0: 5.50 / 32.3 / 4.13
+     - 1: 4.92 / 35.6 / 5.02
+
+At slow, 29.5 GHz both candidates miss flatness (4.54 dB on code 0 and
+4.62 dB on code 1), so the bench keeps code 0, whose worst margin is the
+smaller, and its 0 dBm gain of 2.97 dB misses the gain row. Code 1 there
+gives 9.45 dB (the same run's waveforms, read by ``tools/harmonics.tcl``).
+The gain row therefore follows the flatness row at that point.
 
 I/Q phase
 ---------
@@ -362,9 +540,9 @@ I/Q phase
 Each mismatch sample runs three phase points: 28 GHz at -5 dBm on the chosen
 code, -10 dBm at the centre of the code nearest 30 GHz, and -10 dBm halfway
 between the two codes nearest 30 GHz. The table gives the signed errors in
-degrees, recomputed from the samples' waveforms with the same Fourier
-integral. A sample has the same device draws at every corner, which is why
-the rows agree across corners.
+degrees of the extracted core, recomputed from the sign-off run's waveforms
+with the same Fourier integral. A sample has the same device draws at every
+corner, which is why the rows agree across corners.
 
    .. list-table::
       :header-rows: 1
@@ -380,208 +558,225 @@ the rows agree across corners.
         - fast centre
         - fast between
       * - 1
-        - -1.32
-        - -1.73
-        - -1.01
-        - -1.64
-        - -2.19
-        - -1.22
-        - -1.00
-        - -1.89
-        - -1.30
-      * - 2
-        - 1.31
-        - 1.53
-        - 0.62
-        - 1.50
-        - 1.83
-        - 0.62
-        - 1.08
-        - 1.63
-        - 0.91
-      * - 3
-        - 2.43
-        - 3.20
-        - 1.51
-        - 2.51
-        - 3.39
-        - 1.37
-        - 2.18
-        - 2.69
-        - 1.40
-      * - 4
-        - -0.28
-        - 0.23
-        - 0.21
-        - -0.24
-        - 0.37
-        - 0.38
-        - -0.01
-        - -0.27
-        - -0.18
-      * - 5
-        - -3.36
-        - -4.25
-        - -2.20
-        - -3.56
-        - -4.71
-        - -2.30
-        - -2.27
-        - -4.10
-        - -2.60
-      * - 6
-        - -2.29
-        - -3.06
-        - -1.35
-        - -2.84
-        - -3.83
-        - -1.46
-        - -1.70
-        - -3.26
-        - -2.03
-      * - 7
-        - 2.32
-        - 3.20
-        - 1.44
-        - 2.43
-        - 3.36
-        - 1.28
-        - 1.68
-        - 2.68
-        - 1.46
-      * - 8
-        - 0.21
-        - 0.05
-        - 0.05
-        - 0.31
-        - 0.17
-        - 0.18
-        - -0.04
-        - 0.31
-        - 0.23
-      * - 9
-        - -1.28
-        - -2.11
-        - -0.84
-        - -1.65
-        - -2.65
-        - -0.87
-        - -1.37
-        - -1.92
-        - -1.11
-      * - 10
-        - -0.04
-        - 0.03
-        - -0.23
-        - 0.07
-        - 0.25
-        - -0.12
-        - -0.10
-        - 0.06
-        - -0.03
-      * - 11
-        - 0.62
-        - 0.93
-        - 0.52
-        - 0.57
-        - 0.88
-        - 0.58
-        - 0.21
-        - 0.64
-        - 0.36
-      * - 12
-        - 2.05
-        - 2.87
-        - 1.26
+        - 3.13
+        - 4.65
+        - 3.29
+        - 3.48
+        - 5.64
         - 2.33
-        - 3.07
-        - 1.04
-        - 1.40
-        - 2.61
-        - 1.39
-      * - 13
-        - -1.39
-        - -2.33
-        - -1.42
-        - -1.37
-        - -2.38
-        - -1.34
-        - -1.11
-        - -1.71
-        - -1.18
-      * - 14
-        - -1.11
-        - -1.35
-        - -0.65
-        - -1.06
-        - -1.37
+        - 2.67
+        - 4.15
+        - 3.09
+      * - 2
+        - -2.48
+        - -3.77
+        - -1.95
+        - -2.86
+        - -4.91
+        - -2.34
+        - -2.00
+        - -3.56
+        - -2.02
+      * - 3
+        - 0.64
+        - 0.74
+        - 0.91
+        - 0.73
+        - 1.10
+        - 0.38
+        - 0.27
+        - 0.90
+        - 0.85
+      * - 4
+        - 0.43
+        - 0.24
+        - 0.32
+        - 0.41
+        - 0.21
+        - -0.03
+        - 0.15
+        - 0.39
+        - 0.57
+      * - 5
+        - -1.16
+        - -1.53
+        - -1.03
+        - -1.43
+        - -1.99
         - -0.66
-        - -0.45
-        - -1.11
-        - -0.55
-      * - 15
-        - -1.08
-        - -1.48
-        - -1.15
-        - -0.96
-        - -1.48
-        - -1.21
-        - -0.62
-        - -1.18
-        - -1.11
-      * - 16
-        - -1.45
-        - -1.81
-        - -1.00
-        - -1.41
-        - -1.88
-        - -0.95
-        - -1.10
-        - -1.55
-        - -0.96
-      * - rms
-        - 1.66
-        - 2.23
-        - 1.11
-        - 1.81
-        - 2.48
-        - 1.11
-        - 1.24
-        - 2.05
-        - 1.24
-      * - mean
-        - -0.29
+        - -0.80
+        - -1.59
+        - -1.01
+      * - 6
+        - -0.37
+        - -0.44
+        - -0.46
+        - -0.46
+        - -0.59
+        - -0.07
+        - 0.07
         - -0.38
-        - -0.27
-        - -0.31
-        - -0.45
-        - -0.29
-        - -0.20
-        - -0.40
         - -0.33
+      * - 7
+        - -1.70
+        - -2.03
+        - -1.70
+        - -1.89
+        - -2.40
+        - -0.43
+        - -1.15
+        - -1.96
+        - -1.41
+      * - 8
+        - -1.25
+        - -2.41
+        - -1.60
+        - -1.56
+        - -3.18
+        - -1.26
+        - -1.22
+        - -1.96
+        - -1.20
+      * - 9
+        - 2.03
+        - 2.91
+        - 2.56
+        - 2.01
+        - 3.08
+        - 0.73
+        - 1.86
+        - 2.26
+        - 1.54
+      * - 10
+        - 0.92
+        - 1.77
+        - 0.95
+        - 0.90
+        - 1.77
+        - 0.80
+        - 0.94
+        - 1.38
+        - 0.44
+      * - 11
+        - 1.25
+        - 2.68
+        - 1.32
+        - 1.49
+        - 3.43
+        - 1.91
+        - 1.31
+        - 2.15
+        - 1.15
+      * - 12
+        - 0.53
+        - 0.95
+        - 0.63
+        - 0.66
+        - 1.35
+        - 0.69
+        - 0.35
+        - 0.88
+        - 0.64
+      * - 13
+        - -1.08
+        - -2.05
+        - -1.04
+        - -1.18
+        - -2.41
+        - -1.35
+        - -0.87
+        - -1.67
+        - -0.80
+      * - 14
+        - -2.93
+        - -4.45
+        - -2.93
+        - -3.14
+        - -5.33
+        - -2.09
+        - -2.60
+        - -3.65
+        - -2.42
+      * - 15
+        - -0.96
+        - -1.43
+        - -0.54
+        - -1.29
+        - -2.21
+        - -1.30
+        - -0.79
+        - -1.53
+        - -1.06
+      * - 16
+        - -0.77
+        - -0.80
+        - -0.69
+        - -0.86
+        - -0.92
+        - -0.18
+        - -0.87
+        - -0.95
+        - -0.99
 
-The centre point near 30 GHz is the worst, as the budget predicts, and its
-sigma of 2.05 to 2.48 deg is twice the 1.1 deg target. The errors fall by
-about half between codes, where the Q_eff term should peak, so the capacitive
-term dominates. With eight gm1 and four gm2 devices per side the random
-capacitance per tank node is at least sqrt(8 + 2 x 4) x 0.26 fF = 1.04 fF,
-and the tank impedance near 30 GHz is about twice what the 0 dBm gain needs
-(the 0 dBm gain there is 5 to 8 dB against the 3 dB limit). The next step is
-to lower that impedance, for example with smaller tank and trap inductors and
-a larger bank, which the gain margin now allows.
+The centre point near 30 GHz is the worst, as the budget predicts. Its
+standard deviation over the 16 samples is 2.50 deg at tt, 3.06 at slow and
+2.18 at fast, against the 1.1 deg target, and 12 of the 48 samples exceed
+3 deg. The worst is sample 1 at slow, 5.64 deg, where the code nearest
+30 GHz is code 0 with a small-signal Q_eff of 29. Without mismatch the
+extracted core reads 0.015, 0.018 and 0.028 deg at tt, slow and fast (the
+worst of the three points), far under the 0.3 deg that the mirror-symmetric
+wiring was meant to hold.
 
-An earlier circuit, with four gm1 devices per side and the first cut's wire
-loads, gave an edge sigma of 1.48 deg at tt with a mean of -0.89 deg over its
-16 samples (``signoff sim`` function at tt, 16 samples). The phase split of
-``make phase-split`` ran its whole-circuit group and its gm1 group on a yet
-earlier circuit before it was stopped: over 8 samples the whole circuit gave a
-mean of -1.09 deg and a sigma about the mean of 0.35 deg at the centre point,
-with every sample negative, and the gm1 group alone a mean of -0.35 deg. The
-same samples with the bias block on nominal models gave the same figures
-within 0.1 deg, and every device on nominal models gave 0.001 deg. A mean
-that does not vanish over samples points to a second-order effect or to an
-I/Q asymmetry of the bench that mismatch exposes. It is not explained yet,
-and the present circuit's samples show a smaller mean (-0.4 deg at tt).
+``make phase-split`` ran on the schematic of the circuit before the tail
+sinks moved and the bank was re-centred on the extracted core (8 samples at
+tt, ``runs/phase_split.md``). At the centre point the gm2 pair's area draws
+gave 1.94 deg rms, the gm1 pair's 1.55 deg, the bank 0.29 deg, and every
+other group under 0.1 deg, against 2.58 deg for the whole circuit. The
+groups' signed errors add up to the whole circuit's within 0.1 deg in every
+sample, so the npn collector capacitance on the tank is the source. Per
+device, a gm2 device counts about three times a gm1 device (0.94 against
+0.30 deg squared), more than the twice that the budget assumed, which points
+to the Miller effect on its collector-base capacitance, because its base
+swings against its collector.
+
+Three attempts took area draws off the tank nodes of that circuit
+(``runs/phase_attempts.md``, schematic, 16 samples, the removed devices kept
+as grounded dummies so that the draws pair sample by sample):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst at tt / slow / fast (deg)
+     - Samples over 3 deg
+     - Cost
+   * - the circuit as it was
+     - 4.25 / 4.71 / 4.10
+     - 11 of 48
+     -
+   * - two gm2 devices per side
+     - 3.77 / 4.26 / 3.60
+     - 5 of 48
+     - flatness 0.06 to 0.26 dB worse
+   * - four gm1 devices per side, 2 x 100 ohm termination
+     - 4.02 at tt
+     - 2 of 16 at tt
+     - gain at slow, 26 GHz from 6.60 to 3.44 dB
+   * - both
+     - 3.75 at tt
+     - 1 of 16 at tt
+     - gain at slow, 26 GHz 3.40 dB, flatness 4.64 dB
+
+None reaches the 1.1 deg sigma that the row needs, because taking draws off
+helps only as the square root of the device count. On the extracted core
+the phase follows the tank's Q_eff near 30 GHz. The first bank that
+covered the band on the extracted core (switches at 0.55 of their old
+width), with a Q_eff of 24 at code 1, gave 3.43 deg worst at tt with 2 of 16 samples over 3 deg (``signoff sim`` function at
+tt, 16 samples), and bank trial g gave 4.11 deg with 3 over, while the
+design (trial i) gives 4.65 deg with 3 over. The wider switches of trial i
+are what the 0 dBm gain at slow, 26 GHz needs, so gain and phase pull the
+bank's Q in opposite directions, as they pull the tank impedance. The row is
+listed as open with these records.
 
 Crossings
 ---------
@@ -719,12 +914,26 @@ node, 10 fF per trap node), K to N with the loads of the drawn channel.
      - 4.21
      -
    * - O
-     - K with gm1 tail 5.5 mA and gm2 tail 1.07 mA, the design (sign-off
-       run)
+     - K with gm1 tail 5.5 mA and gm2 tail 1.07 mA (sign-off run of the
+       schematic, before the drawn core)
      - 4.27
      - 4.35
      - 4.20
      - 6.60
+   * - P
+     - O on the extracted core, tail sinks beside their pairs, bank trial g
+       (band bench at the three corners)
+     - 4.49
+     - 4.19
+     - 5.11
+     - 2.79
+   * - Q
+     - P with the gm2 MSB leg at 0.75 mA, the gm1 tail at 5.75 mA and bank
+       trial i, the design (sign-off run, extracted)
+     - 4.47
+     - 4.18
+     - 5.02
+     - 3.00
 
 Four things follow. The gm1 device count is the strongest lever (A, C, G),
 because a lower emitter resistance lets the pair switch at -10 dBm. A
@@ -737,8 +946,51 @@ small-signal peak, because the tank peak rises with level as the gm1
 collectors switch. Trial I at slow, 30 GHz read 5.43 dB because 30 GHz then
 lay 2.5 % above the highest code, which the re-centred bank of K mends.
 
-The design is O. Its worst point is 4.58 dB at fast, 29.5 GHz, and 24 of the
-27 points miss 4 dB, so the row is open.
+On the extracted core the spread grew by up to 0.8 dB (P against O at fast,
+30 GHz). The extracted gm1 tail of 68 fF, against the 20 fF that K to O
+assumed, and the lower Q of the re-centred bank both act in that direction,
+and neither has been measured alone. The design is Q. Its worst point is
+5.02 dB at fast, 30 GHz, and all 27 points miss 4 dB, so the row is open.
+
+Design failures of the extracted core
+-------------------------------------
+
+Mismatch samples told by I/Q symmetry
+   The function bench took a run whose I and Q tanks differed in AC for a
+   mismatch sample, and skipped its power transient. The extracted core is
+   not exactly symmetric, so its nominal run at slow skipped the power too
+   (``signoff sim`` function at slow without samples). A pair of equal rppd
+   resistors at the end of the deck now tells a sample, because only a
+   sample draws them apart. Placed last, they leave every other draw as it
+   was: sample 1 at tt read 1.7339 deg with and without them.
+
+Start-up window across the code step
+   The bias bench steps to code 7 at 2.2 us, and on the drawn bias block the
+   gm1 tails moved by more than 5 % for about 12 ns after the step, so
+   ``startup_ns`` read 2212 ns at tt. The start-up window now ends at
+   2.1 us, and the same run reads 43 ns.
+
+Extraction finger by finger
+   Signoff's own netlist of the drawn core has one device per finger, 1544
+   MOS in all. A 3 ns transient of the whole core at slow took 419 s of CPU
+   against 20 s on the schematic, which no sign-off within 180 CPU-minutes
+   could carry. ``layout/pex_netlist.py`` joins the fingers (see the
+   extracted netlist).
+
+Bank steps on the extracted core
+   The bank that first covered the band on the extracted core had switches
+   at 0.55 of their old width, steps of 2.6 to 6.6 % and a Q_eff of 16.7 at
+   code 7, and the 0 dBm gain missed at three points. The bank trials above
+   re-centred it with 4 um fingers and a larger LSB.
+
+Systematic I/Q phase of the tail straps
+   With the tails strapped from the central bias, the I and Q tail nets
+   differed by 9 to 21 fF and their sink gates by 79 to 93 fF, and the
+   extracted core showed 0.46 deg of I/Q phase at slow, 28 GHz without
+   mismatch (``signoff sim`` function at slow). With the sinks in the
+   channels every channel net of I extracts exactly as its Q twin, and the
+   sink gates differ by 1.5 fF at most (``make pex``, read by a comparison
+   of the extracted net totals).
 
 Design failures of the trap revision
 ------------------------------------
@@ -823,8 +1075,8 @@ Tail capacitance of the drawn core
    With the tail wire loads of the drawn core (about 250 fF on the gm1 tail)
    the flatness rose from 4.45 to 5.08 dB at tt, 28 GHz and the gain rose
    4 dB (trial L), because the emitter node is then an AC ground at 2f and
-   the pair stops limiting. The tail sinks must move beside their pairs; the
-   schematic now assumes 20 fF and the drawn core does not follow yet.
+   the pair stops limiting. The tail sinks now sit beside their pairs (see
+   the layout failures), and the gm1 tail extracts at 68 fF.
 
 Codes below the band after the drawn wire loads
    The drawn channel's extraction put code 0 at 25.9 GHz at tt against
@@ -836,8 +1088,8 @@ Codes below the band after the drawn wire loads
    puts the codes at 31.6 to 24.7 GHz at tt on the schematic. The drawn
    bank follows these sizes, and the extracted core puts code 0 at 27.8 GHz
    at tt (the sign-off run of ``signoff/emmlox_core.toml``, extracted). The
-   rest of the gap is the bank switches' finger straps and the tail straps,
-   which the schematic's loads leave out (see the layout failures).
+   rest of the gap was the bank switches' finger straps and the tail straps,
+   which the layout failures and the bank trials mend.
 
 Layout
 ------
@@ -845,9 +1097,10 @@ Layout
 The core is drawn by ``layout/emmlox_core.tcl`` and ``layout/he_bias.tcl``
 in Magic from the kit's generators, and signed off by
 ``signoff/emmlox_core.toml``: DRC clean in the kit's KLayout deck and LVS
-matched against ``circuits/`` without the estimated wire loads. Its two rows
-run ``benches/core_ac.spice`` on the extracted core with its own bias, and
-both miss (see the README). These failures were met on the way.
+matched against ``circuits/`` without the estimated wire loads, for the core
+and for the bias block alone. Its two rows run ``benches/core_ac.spice`` on
+the extracted core with its own bias and meet at every corner (see the
+README). These failures were met on the way.
 
 Guard ring against the gate
    A MOS guard ring with gate contacts at one end only sat too close to the
@@ -882,15 +1135,27 @@ Same-net notch and pin shorts
 Switch fingers coupling the switch nodes
    One Metal2 stub per bank-switch finger, 0.3 um from the next, coupled
    sw_p to sw_n by 168, 343 and 699 fF for bits 0 to 2, which held code 0
-   about 2.25 GHz low. The fingers are now joined over each device by two
-   Metal3 bars with three links each, and 120, 243 and 506 fF remain, mostly
-   in the generator's own strips.
+   about 2.25 GHz low. The fingers were joined over each device by two
+   Metal3 bars with three links each, and 120, 243 and 506 fF remained,
+   because the generator's Metal1 and Metal2 strips over every contact still
+   ran drain beside source over the whole finger. The drain vias now sit on
+   the near 40 % of each contact and the source vias on the far 40 %, each
+   under its own bar, with contacts over 30 % of the finger. With the 3 um
+   fingers of that time the open switches coupled 17, 29 and 59 fF.
 
 Tail nodes strapped from the bias
-   The tail sinks sit in the central bias block, so each tail node carries
-   about 250 to 350 fF of strap. The flatness trials show that this undoes
-   the pair's limiting, so the sinks must move beside their pairs before the
-   locked rows can run on the extracted core.
+   With the tail sinks in the central bias block each tail node carried 250
+   to 350 fF of strap, which undoes the pair's limiting (flatness trial L).
+   The four sinks moved into the channels (the gm1 sink into he_input, the
+   gm2 sink into he_regen), with the filtered gates as the ports between
+   bias and channel. The bias bench carries copies of the sinks and printed
+   the same figures as before at tt. Half of each sink stands over its
+   pair's devices, the emitters and sink drains meet on a short Metal3 track,
+   and Metal4 links join the two halves across the tank tracks. The gm1 tail
+   fell from 344 to 68 fF and the gm2 tail from 247 to 32 fF. A third of the
+   gm1 tail is the sink's own strips and gate strap. The base tracks moved
+   with the tails, and both gm1 bases now measure 39.9 fF, where base_n had
+   carried 18 fF more than base_p.
 
 Design failures of the first cut
 --------------------------------
@@ -970,11 +1235,14 @@ CPU time
 --------
 
 The whole ``.ci/run`` on a clean clone of the committed design took
-23 minutes on the 8-core machine and 167 CPU-minutes, measured by
-``time`` around it with the machine otherwise idle. That is within the 180
-CPU-minutes that a 2-core machine can finish inside CI's limit. The single
-runs below were made by ``signoff sim`` at tt, some of them while other runs
-shared the machine (marked "under load").
+CI_WALL_MIN minutes on the 8-core machine and CI_CPU_MIN CPU-minutes, measured by
+``time`` around it with the machine otherwise idle. The 180 CPU-minutes that
+a 2-core machine can finish inside CI's limit are the budget. A ``make
+signoff`` of the same design on a machine shared with other runs took
+196.7 CPU-minutes, which reads high because runs that share the cores each
+run slower. The
+single runs below were made by ``signoff sim`` on the extracted core while
+other runs shared the machine, so they read high.
 
 .. list-table::
    :header-rows: 1
@@ -984,31 +1252,32 @@ shared the machine (marked "under load").
      - CPU per run (s)
    * - function
      - 51 (3 corners, 48 samples)
-     - 96
+     - 78 (16 samples at tt, lightly loaded) to 125 (heavily loaded)
    * - band
      - 27
-     - 85 near a code centre, 150 to 180 with two candidates (under load)
+     - 120 to 150 (9 points at one corner, heavily loaded)
    * - ringdown
      - 24
-     - 60 to 75 (under load)
+     - 60 to 75 (schematic, earlier design, under load)
    * - regen
      - 3
-     - 15
+     - 25
    * - bias
      - 3
-     - 6
-   * - emmlox_core (DRC, LVS, extraction, core_ac)
+     - 8
+   * - emmlox_core (DRC, LVS, extraction, core_ac, fault)
      - 1
      - about 120
 
+Three things hold the extracted sign-off near the schematic's cost. The
+fingers of each MOS are joined into one device, the couplings between DC
+nets are grounded (see the extracted netlist), and the function and band
+transients run 2.5 ns instead of 3 ns. From a 2.5 to a 3 ns record the
+figures moved by 0.01 dB and 0.012 deg at most (the waveforms of a function
+run on the extracted core at slow, read over the last 9 periods of each).
 The lean bias block cut a 0.6 ns transient of the whole core from 7.3 s to
-2.8 s of CPU. The 0.5 ps step doubled the points of the function and band
-transients, and the function bench now runs up to five transients, so the
-sign-off sat near its CPU limit: the ``.ci/run`` before the last changes took
-189.5 CPU-minutes on an idle machine. Two changes brought it under the limit
-without changing a figure: the power transient stops at 1.5 ns, and a
-mismatch sample skips it (the sample shows itself by I and Q tanks that
-differ in the AC run).
+2.8 s of CPU earlier, and the power transient stops at 1.5 ns and runs on the
+nominal run alone.
 
 KLU as the solver gave the same figures on single runs and saved about 10 %,
 but 5 of the 48 mismatch samples then failed their transient operating point

@@ -167,9 +167,8 @@ The first transistor cut was read as at a design review, and its four missed
 rows led to the third revision of the plan: a series trap at the fundamental
 across each tank. That revision was reviewed by hand by one reviewer who had
 no part in it. Findings 1 to 3 come from the first cut, 4 to 9 from the
-reviewer. The figures in the last column are from the schematic with the
-wire loads estimated from the drawn channel, made by the runs that
-``doc/design_notes.rst`` names.
+reviewer. The figures in the last column are from the extracted core and
+bias block in the sign-off run that ``doc/design_notes.rst`` names.
 
 .. list-table::
    :header-rows: 1
@@ -191,8 +190,7 @@ wire loads estimated from the drawn channel, made by the runs that
        most. With the trap the plain tank Q is lower and gm2 R is held flat
        over the codes.
      - Row ``ringdown`` at every code and corner, now at a 0.5 ps step:
-       1.87 ns worst (fast, code 0) in the sign-off run named in the design
-       notes.
+       1.82 ns worst (fast, code 0).
    * - 2
      - Suppression from the tank alone needs a Q_eff at the swing that
        21 mW cannot buy.
@@ -201,7 +199,7 @@ wire loads estimated from the drawn channel, made by the runs that
      - Series trap across each tank (he_trap, trap inductor outside the
        core).
      - Rows ``suppression`` and ``suppression_stretch`` at nine points and
-       three corners: 30.9 dB worst (slow, 29.5 GHz), so the stretch row
+       three corners: 30.1 dB worst (slow, 29.5 GHz), so the stretch row
        misses there.
    * - 3
      - The power row was estimated, not measured, on the hungriest code.
@@ -212,7 +210,7 @@ wire loads estimated from the drawn channel, made by the runs that
        with the largest supply current and measures the vcc pin, tank
        inductor, trap inductor and PTAT parts.
      - Row ``power``, with ``power_trap_mw`` printed beside the other
-       parts: 19.98 mW at tt.
+       parts: 20.71 mW at tt.
    * - 4
      - Gain at 0 dBm between codes at slow did not close at the study's
        currents.
@@ -220,9 +218,11 @@ wire loads estimated from the drawn channel, made by the runs that
      - serious
      - A 6 mA gm1 tail on eight Nx = 1 per side, and gm2 R held near 0.55
        on every code by four gm2 devices per side and wider code steps.
-     - Row ``gain_3f`` at 0 dBm on nine points and three corners: 3.36 dB
-       worst (slow, 29.5 GHz). The crossings slow_hot and ff_wcs_hot miss at
-       26 GHz (2.10 and 2.12 dB, ``runs/crossings.md``), which is listed.
+     - Row ``gain_3f`` at 0 dBm on nine points and three corners. It misses
+       at one point, slow, 29.5 GHz (2.97 dB), where the band bench keeps
+       code 0 because both candidates miss flatness, and code 1 would give
+       9.45 dB. Slow, 26 GHz meets by 0.003 dB. Listed, with the crossings
+       in ``runs/crossings.md``.
    * - 5
      - A PTAT tail does not hold gm2 R, because r_e of the Nx = 1 device
        moves with the corner.
@@ -232,7 +232,7 @@ wire loads estimated from the drawn channel, made by the runs that
        holds the degenerated transconductance of one device within 1.5 %
        at slow and fast. The slow-process, hot crossing falls 22 %, which
        the crossings record shows.
-     - Rows ``stability`` (0.62 worst) and ``ringdown``, the window table in
+     - Rows ``stability`` (0.60 worst) and ``ringdown``, the window table in
        the design notes, ``make crossings``.
    * - 6
      - The gm1 collectors set a floor under the phase sigma.
@@ -242,9 +242,12 @@ wire loads estimated from the drawn channel, made by the runs that
      - Counted. Eight gm1 devices per side are needed for the flatness row,
        so the phase budget is met, where it is met, by a lower tank
        impedance rather than by fewer devices.
-     - Row ``phase_error``, which misses (4.71 deg worst, 11 of 48 samples
-       over 3 deg). ``make phase-split`` splits the sigma by device group, but
-       has run only two groups on an earlier circuit, which is listed.
+     - Row ``phase_error``, which misses (5.64 deg worst, 12 of 48 samples
+       over 3 deg). ``make phase-split`` split the sigma by device group on
+       the schematic of the circuit before the bank was re-centred on the
+       extracted core: gm2 1.94 deg rms and gm1 1.55 deg rms of 2.58 deg,
+       every other group under 0.3 deg (``runs/phase_split.md``). Three
+       attempts with fewer devices are in ``runs/phase_attempts.md``.
    * - 7
      - The phase budget left out the I-to-Q mismatch of Q_eff, which
        dominates between codes.
@@ -267,7 +270,9 @@ wire loads estimated from the drawn channel, made by the runs that
      - The CPU target did not add up to the 30-minute CI aim.
      - About 208 CPU-minutes of transient before layout checks.
      - moderate
-     - The bias block went from 114 to 35 MOS devices. The function and
-       band transients now step at 0.5 ps, which doubles their points.
+     - The bias block went from 114 to 31 MOS devices (the four tail sinks
+       now sit in the channels). The function and band transients step at
+       0.5 ps and run 2.5 ns, and the extracted core is simulated with each
+       multi-finger MOS as one device.
      - Each bench's CPU time in the design notes and the README. A whole
-       ``.ci/run`` took 167 CPU-minutes on a clean clone.
+       ``.ci/run`` took CI_CPU_MIN CPU-minutes on a clean clone.

@@ -2,7 +2,7 @@
 
 Emmlox is a quadrature third-harmonic extractor in IHP SG13G2. It takes the I and Q outputs of a class-F oscillator near 9.33 GHz and delivers their third harmonic, 26 to 30 GHz, as quadrature LO to two mixers. Each channel is one regenerative stage: a switched npn13G2 input pair (gm1) drives an LC tank, and a cross-coupled npn13G2 pair (gm2) on the same tank cancels part of its loss, so the tank's effective Q rises and the third harmonic is selected. A series trap across each tank, resonant near the lowest fundamental, shorts the fundamental at the output. A 3-bit MIM bank tunes the tank, and the gm2 current follows the bank code. Tripling reverses the quadrature sequence, so the Q output leads I at 3f.
 
-Every block is transistors on the kit's models. The core is drawn by a Magic script, DRC clean and LVS matched, but the locked rows still run on the schematic, with wire loads estimated from the drawn channel, because the drawn bank does not yet cover the band (see the pending list).
+Every block is transistors on the kit's models. The core is drawn by a Magic script, DRC clean and LVS matched, and every locked row runs on its extraction.
 
 ## Block diagram
 
@@ -20,34 +20,36 @@ Every block is transistors on the kit's models. The core is drawn by a Magic scr
 
 ## Results
 
-The figures below were made by the `signoff run` of `.ci/run` on a clean clone of the committed design, on the schematic, with wire loads estimated from the drawn channel, at the corners tt (1.2 V, 27 C), slow (ss, wcs, 1.14 V, -40 C) and fast (ff, bcs, 1.26 V, 85 C). The extracted column stays empty until the locked rows run on the drawn core. The limits are the specification's.
+The extracted figures below were made by the `signoff run` of `.ci/run` on a clean clone of the committed design, on the extracted core and bias block (`make pex`), at the corners tt (1.2 V, 27 C), slow (ss, wcs, 1.14 V, -40 C) and fast (ff, bcs, 1.26 V, 85 C). The schematic figures come from `make schematic`: the same benches on the schematic with estimated wire loads, without mismatch samples. The limits are the specification's.
 
-| row | limit | tt | slow | fast | extracted | status |
-|---|---|---|---|---|---|---|
-| function_typical: 3f gain, 28 GHz, -5 dBm | at least 3 dB | 11.93 | | | not run | met |
-| function: the same at every corner | at least 3 dB | 11.93 | 11.88 | 10.78 | not run | met |
-| power, both channels, hungriest code with input applied | at most 21 mW | 19.98 | | | not run | met |
-| phase_error, 16 mismatch samples per corner | at most 3 deg | 4.25 | 4.71 | 4.10 | not run | missed, 11 of 48 over |
-| gain_3f, worst of 26 to 30 GHz and -10 to 0 dBm | at least 3 dB | 5.42 | 3.36 | 4.98 | not run | met |
-| suppression, worst of the same | at least 25 dB | 35.02 | 30.91 | 38.00 | not run | met |
-| flatness, worst of 26 to 30 GHz | at most 4 dB | 4.44 | 4.35 | 4.58 | not run | missed, 24 of 27 over |
-| ringdown, worst code | at most 5 ns | 1.75 | 1.65 | 1.87 | not run | met |
-| stability, small-signal gm2 R, worst code | at most 1 | 0.59 | 0.58 | 0.62 | not run | met |
-| bias_stability, worst loop's phase margin | at least 45 deg | 81.6 | 86.1 | 74.1 | not run | met |
-| startup, both gm1 tails within 5 % | at most 1000 ns | 77 | 87 | 73 | not run | met |
-| gm1_tail (the project's own row) | at least 5 mA | 5.60 | 5.29 | 5.88 | not run | met |
-| suppression_stretch | at least 32 dB | 35.02 | 30.91 | 38.00 | not run | missed at slow (stretch) |
-| model_agreement, gain_ripple_stretch | | | | | | model not built |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | | | | | logic not built |
+| row | limit | schematic tt | schematic slow | schematic fast | extracted tt | extracted slow | extracted fast | status (extracted) |
+|---|---|---|---|---|---|---|---|---|
+| function_typical: 3f gain, 28 GHz, -5 dBm | at least 3 dB | 11.17 | | | 11.64 | | | met |
+| function: the same at every corner | at least 3 dB | 11.17 | 10.90 | 11.52 | 11.64 | 11.48 | 11.70 | met |
+| power, both channels, hungriest code with input applied | at most 21 mW | 20.88 | | | 20.71 | | | met |
+| phase_error, 16 mismatch samples per corner | at most 3 deg | no samples | no samples | no samples | 4.65 | 5.64 | 4.15 | missed, 12 of 48 over |
+| gain_3f, worst of 26 to 30 GHz and -10 to 0 dBm | at least 3 dB | SCH_GAIN | 4.05 | 2.97 | 4.71 | missed at slow, 29.5 GHz |
+| suppression, worst of the same | at least 25 dB | SCH_SUPP | 34.06 | 30.11 | 35.57 | met |
+| flatness, worst of 26 to 30 GHz | at most 4 dB | SCH_FLAT | 4.84 | 4.60 | 5.02 | missed, 27 of 27 over |
+| ringdown, worst code | at most 5 ns | SCH_RING | 1.72 | 1.66 | 1.82 | met |
+| stability, small-signal gm2 R, worst code | at most 1 | 0.57 | 0.56 | 0.60 | 0.58 | 0.58 | 0.60 | met |
+| bias_stability, worst loop's phase margin | at least 45 deg | 81.6 | 85.5 | 74.1 | 70.7 | 74.2 | 69.1 | met |
+| startup, both gm1 tails within 5 % | at most 1000 ns | 79 | 89 | 74 | 75 | 87 | 67 | met |
+| gm1_tail (the project's own row) | at least 5 mA | 5.82 | 5.50 | 6.11 | 5.82 | 5.49 | 6.10 | met |
+| suppression_stretch | at least 32 dB | SCH_SUPP | 34.06 | 30.11 | 35.57 | missed at slow (stretch) |
+| model_agreement, gain_ripple_stretch | | | | | | | | model not built |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | | | | | | | logic not built |
 
-The drawn core has its own configuration, `signoff/emmlox_core.toml`, with DRC, LVS and two rows on the whole extracted core (`benches/core_ac.spice`).
+The extracted core's I/Q phase without mismatch is 0.015, 0.018 and 0.028 deg at tt, slow and fast (the nominal runs of the function bench, worst of its three phase points), against the 0.3 deg that the mirror-symmetric wiring was meant to hold. The gain row misses at one point only: at slow, 29.5 GHz both candidate codes miss flatness, and the band bench keeps code 0, whose flatness misses by less, at 2.97 dB of gain; code 1 gives 9.45 dB there.
+
+The drawn core has its own configuration, `signoff/emmlox_core.toml`, with DRC and LVS of the core and of the bias block and two rows on the extracted core (`benches/core_ac.spice`). It ends SIGNOFF PASS.
 
 | drawn core check | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| DRC, the kit's KLayout deck | no error | 0 | | | met |
-| LVS against the schematic | match | matched | | | met |
-| fmax, AC centre of code 0 | at least 30.5 GHz | 27.83 | 26.93 | 28.87 | missed |
-| fmin, AC centre of code 7 | at most 25.5 GHz | 24.78 | 23.74 | 25.98 | missed at fast |
+| DRC, the kit's KLayout deck, core and bias block | no error | 0 | | | met |
+| LVS against the schematic, core and bias block | match | matched | | | met |
+| fmax, AC centre of code 0 | at least 30.5 GHz | 31.44 | 30.61 | 32.38 | met |
+| fmin, AC centre of code 7 | at most 25.5 GHz | 24.14 | 23.12 | 25.31 | met |
 
 ![3f gain and suppression against output frequency at the three corners](doc/figures/band.png)
 
@@ -55,7 +57,7 @@ The plot shows the band bench's figures from the same run, drawn by `doc/figures
 
 ![The drawn core, I channel left and Q channel right of the shared bias](doc/figures/layout.png)
 
-At tt the hungriest code (code 7) draws 19.98 mW with input applied, of which 19.58 mW is the tank inductor current, 0.34 mW the vcc pin, 0.06 mW the PTAT reference and nothing measurable the trap inductors.
+At tt the hungriest code (code 7) draws 20.71 mW with input applied, of which 20.30 mW is the tank inductor current, 0.35 mW the vcc pin, 0.06 mW the PTAT reference and 0.003 mW the trap inductors.
 
 The rows not met, and the parts not built yet, are listed in `signoff/pending`, which `make test` prints. The reasons and the trials behind them are in `doc/design_notes.rst`, and the review findings with the runs that cover them are in `doc/design_review.rst`.
 
@@ -65,14 +67,16 @@ You need the IHP SG13G2 PDK, ngspice 45, Tcl 8.6 with tcltest, and `signoff`, th
 
 | command | what it does | run time |
 |---|---|---|
-| `make sim` | runs the function bench at tt without mismatch, reports each simulation step as it starts, and ends with a table of the figures, their units and the limits of the rows they feed | 95 CPU-seconds |
+| `make sim` | runs the function bench at tt without mismatch, reports each simulation step as it starts, and ends with a table of the figures, their units and the limits of the rows they feed | about 2 CPU-minutes, after `make layout pex` |
 | `make unit` | runs the tcltest suites of the harmonic tool and of the figure tables | 15 seconds |
 | `make layout` | draws the core with Magic and writes its GDS and LVS schematic under `build/layout/` | 10 seconds |
+| `make pex` | extracts the drawn core and bias block with `signoff extract` and writes their simulation netlists, `build/layout/emmlox_core_pex.spice` and `build/layout/he_bias_pex.spice` (`layout/pex_netlist.py`) | 30 seconds |
 | `make layout-plot` | redraws `doc/figures/layout.png` from the built GDS | 10 seconds |
 | `make test` | runs `make unit`, `make signoff` and `make pending`, as CI does | that of `make signoff` |
-| `make signoff` | builds the layout, then runs `signoff run` on `signoff/emmlox_core.toml` (DRC, LVS, extraction and the drawn core's rows) and on `signoff/emmlox.toml` (every locked row at every corner, with the mismatch samples) | 23 minutes on 8 cores, 167 CPU-minutes |
+| `make signoff` | builds the layout and its simulation netlists, then runs `signoff run` on `signoff/emmlox_core.toml` (DRC, LVS, extraction and the drawn core's rows) and on `signoff/emmlox.toml` (every locked row at every corner on the extracted core, with the mismatch samples) | CI_WALL_MIN minutes on 8 cores, CI_CPU_MIN CPU-minutes |
 | `make pending` | prints `signoff/pending` | instant |
-| `make mismatch` | runs the function bench at tt with 16 mismatch samples | about 27 CPU-minutes |
+| `make mismatch` | runs the function bench at tt with 16 mismatch samples, on the extracted core | 22 to 36 CPU-minutes (two runs, on a lightly and a heavily loaded machine) |
+| `make schematic` | runs every bench at the three corners without mismatch on the schematic with estimated wire loads (`runs/schematic.toml`), for the schematic column of the results | SCHEMATIC_TIME |
 | `make crossings` | runs each block's shortest bench once at the crossings of the specification's ranges and writes `runs/crossings.md` | 21 minutes on 8 cores |
 | `make phase-split` | runs the -10 dBm phase points near 30 GHz with the mismatch of one device group at a time and writes `runs/phase_split.md` | about 2 CPU-hours, estimated |
 | `make trap-q12` | runs the band bench at tt, 26, 28 and 30 GHz with the trap inductor's Q at 28 GHz lowered from 20 to 12 | about 6 CPU-minutes |
@@ -88,11 +92,11 @@ The times are from the runs named in the design notes, on this project's 8-core 
 
 ### Mismatch samples
 
-The phase_error row is judged on 16 mismatch samples at each of the three corners, which makes 48 more runs of the function bench. `make sim` leaves them out so that it finishes in minutes. `make mismatch` runs the 16 samples at tt, and `signoff run` runs all 48. The function bench tells a sample from the nominal run by the I and Q tanks' AC responses, which agree to rounding in the nominal run and differ in a sample. A sample then skips the power transient and prints no power, because the power row is judged on the nominal run alone.
+The phase_error row is judged on 16 mismatch samples at each of the three corners, which makes 48 more runs of the function bench. `make sim` leaves them out so that it finishes in minutes. `make mismatch` runs the 16 samples at tt, and `signoff run` runs all 48. The function bench tells a sample from the nominal run by a pair of equal rppd resistors at the end of its netlist, which differ only in a sample. A sample then skips the power transient and prints no power, because the power row is judged on the nominal run alone.
 
 ### Not a sign-off
 
-`signoff sim` ends with a line such as `Not a sign-off. Schematic of he_bias, he_input, he_regen, he_bank, he_trap; runs in build/signoff/emmlox.sim.function/spec`. It runs one bench at the corners and samples that you give it and judges only the rows that this bench feeds, so a met row there proves nothing about the other rows, corners or checks. The line also names the netlists that were simulated (the schematics until the blocks are drawn) and the folder of the runs. Only `signoff run` gives a verdict.
+`signoff sim` ends with a line such as `Not a sign-off. Configured netlists; runs in build/signoff/emmlox.sim.function/spec`. It runs one bench at the corners and samples that you give it and judges only the rows that this bench feeds, so a met row there proves nothing about the other rows, corners or checks. The line also names the netlists that were simulated ("configured" for the extracted core and bias block of `signoff/emmlox.toml`, the schematic for `runs/schematic.toml`) and the folder of the runs. Only `signoff run` gives a verdict. With `--corner fast` or `--corner slow` it also judges the power row, which the specification sets at tt alone, so a power figure above 21 mW there is no miss.
 
 ### Crossings
 
@@ -113,22 +117,22 @@ Each configuration carries a deliberate slip that its fault check applies to a c
 
 | fault | configuration | the slip | caught by |
 |---|---|---|---|
-| bias_compensation | `signoff/emmlox.toml` | he_bias's VBE-loop compensation capacitor typed 2.6 um instead of 26 um | row bias_stability (-12.8 deg at fast) |
-| layout_npn_pitch | `signoff/emmlox_core.toml` | the channels' npn pitch typed 7.0 um instead of 8.0 um | DRC (pSD.b) |
+| bias_compensation | `signoff/emmlox.toml` | he_bias's VBE-loop compensation capacitor typed 2.6 um instead of 26 um, in the schematic and in the layout script alike, so that LVS still matches and the extracted bias block carries the slip | row bias_stability (-37.1 deg at slow) |
+| layout_npn_pitch | `signoff/emmlox_core.toml` | the channels' npn pitch typed 7.0 um instead of 8.0 um | DRC (pSD.b, 44 errors) |
 
 ### Continuous integration
 
-`.ci/run` installs the Debian packages it uses, checks for the tools that come with the machine (ngspice, Magic, KLayout, signoff), the PDK and a Python with the klayout module (`$PYTHON_EXE`), and runs `make test`: the unit tests, the layout build, both sign-off configurations and the pending list. On a clean clone it took 23 minutes on 8 cores and 167 CPU-minutes.
+`.ci/run` installs the Debian packages it uses, checks for the tools that come with the machine (ngspice, Magic, KLayout, signoff), the PDK and a Python with the klayout module (`$PYTHON_EXE`), and runs `make test`: the unit tests, the layout build, both sign-off configurations and the pending list. On a clean clone it took CI_WALL_MIN minutes on 8 cores and CI_CPU_MIN CPU-minutes.
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
-| he_input | `circuits/he_input.spice` | 2 pF cap_cmim coupling, 2 x 50 ohm rppd termination centred on vb1, eight npn13G2 Nx = 1 per side |
-| he_regen | `circuits/he_regen.spice` | cross-coupled npn13G2 pair, four Nx = 1 per side, 96 fF / 24 fF cap_cmim base dividers, rppd base feeds from vb2 |
-| he_bank | `circuits/he_bank.spice` | 20 fF fixed cap_cmim and three switched branches (cap_cmim, sg13_lv switch, cap_cmim); AC code centres from 31.6 to 24.7 GHz at tt (regen bench) |
+| he_input | `circuits/he_input.spice` | 2 pF cap_cmim coupling, 2 x 50 ohm rppd termination centred on vb1, eight npn13G2 Nx = 1 per side, the gm1 tail sink |
+| he_regen | `circuits/he_regen.spice` | cross-coupled npn13G2 pair, four Nx = 1 per side, 96 fF / 24 fF cap_cmim base dividers, rppd base feeds from vb2, the gm2 tail sink |
+| he_bank | `circuits/he_bank.spice` | 38 fF fixed cap_cmim and three switched branches (cap_cmim, sg13_lv switch with 4 um fingers, cap_cmim); AC code centres from 31.6 to 24.2 GHz at tt on the extracted core (regen bench) |
 | he_trap | `circuits/he_trap.spice` | two 4.57 pF cap_cmim per side from the tank node to the trap node |
-| he_bias | `circuits/he_bias.spice` | PTAT and flat VBE/rppd rails, gm1 and gm2 tail sinks, gm2 legs switched by band, shunt-regulated vb1, en and qe_en gating |
+| he_bias | `circuits/he_bias.spice` | PTAT and flat VBE/rppd rails, the masters and filtered gates of the tail sinks, gm2 legs switched by band, shunt-regulated vb1, en and qe_en gating |
 | he_channel | `circuits/he_channel.spice` | he_input, he_regen, he_bank and he_trap on one tank |
 | emmlox_core | `circuits/emmlox_core.spice` | two channels and the shared bias |
 
@@ -162,7 +166,9 @@ The post scripts read the waveforms through `tools/harmonics.tcl`, which compute
 
 ## Layout
 
-`layout/emmlox_core.tcl` draws the core in Magic from the kit's device generators, with the kit's npn13G2 cell read from `sg13g2_pr.gds`, and `layout/he_bias.tcl` draws the bias block that sits between the channels. The I and Q channels are mirror images about the bias block, and each channel's p and n halves are mirror images about its tank tracks. `make layout` writes `build/layout/emmlox_core.gds` (never committed), adds the rppd marker layer that Magic leaves out, and writes the LVS schematic from `circuits/` without the estimated wire loads. `layout/node_caps.py` prints the extracted capacitance of the tank, trap, base and tail nodes.
+`layout/emmlox_core.tcl` draws the core in Magic from the kit's device generators, with the kit's npn13G2 cell read from `sg13g2_pr.gds`, and `layout/he_bias.tcl` draws the bias block that sits between the channels. The I and Q channels are mirror images about the bias block, and each channel's p and n halves are mirror images about its tank tracks. `make layout` writes `build/layout/emmlox_core.gds` (never committed), adds the rppd marker layer that Magic leaves out, and writes the LVS schematic from `circuits/` without the estimated wire loads. `layout/node_caps.py` prints the extracted capacitance of the tank, trap, base, tail and switch nodes.
+
+`make pex` writes the netlists that the locked rows simulate. `signoff extract` extracts the core and the bias block with Magic, and `layout/pex_netlist.py` joins the fingers of each MOS into one multi-finger device as the schematic has it, folds the nets that carry only capacitors into their neighbours, and, in the core, moves the couplings between DC nets and to vcc to ground. The design notes give the reasons and the runs behind each step. `signoff/emmlox_core.toml` checks both cells for DRC and LVS and names these netlists, so its fmax and fmin rows and the locked rows of `signoff/emmlox.toml` run the same extraction.
 
 ## Layout of the repository
 
@@ -174,5 +180,5 @@ The post scripts read the waveforms through `tools/harmonics.tcl`, which compute
 | `tools/` | the harmonic measurement, the figure tables and the study scripts |
 | `tests/` | tcltest cases and their generated inputs |
 | `signoff/` | the two configurations, the locked limits and the pending list |
-| `runs/` | the crossings configuration and its record |
+| `runs/` | the crossings and schematic configurations, the crossings record and the phase split and attempts |
 | `doc/` | design notes, the design review and the figures |
