@@ -782,30 +782,37 @@ Crossings
 ---------
 
 ``make crossings`` ran the bias, regen and band benches (26 and 30 GHz) once
-at four crossings of the specification's ranges, and ``runs/crossings.md``
-keeps every figure. At ss transistors with bcs passives at -40 C every row
-held. At fast, hot and 1.14 V only flatness missed (4.23 and 4.31 dB). Two
-crossings break rows:
+at four crossings of the specification's ranges on the extracted core, and
+``runs/crossings.md`` keeps every figure. Flatness misses at seven of the
+eight band points, as it does at the named corners. Beside it:
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - What missed
+     - What else missed or was not measured
      - Cause, as far as traced
    * - slow_hot (ss, 1.14 V, 85 C, wcs)
-     - gain 2.10 dB and flatness 5.53 dB at 26 GHz, flatness 5.07 dB at
-       30 GHz; the bias bench's AC operating point does not converge at the
-       VBE loop's npn, so no phase margin was measured
-     - the gm2 tail falls about 22 % there (the PTAT and flat mix holds only
-       the named corners), and the wcs passives lower the tank Q
+     - gain 2.79 dB at 26 GHz (flatness 5.55 dB there); the bias bench's AC
+       run finds no loop-gain crossover, so no phase margin was measured
+     - the gm2 tail falls there (g of 0.36 to 0.44 against 0.51 to 0.58 at
+       slow), because the PTAT and flat mix holds only the named corners,
+       and the wcs passives lower the tank Q
+   * - ss_bcs_cold (ss, 1.14 V, -40 C, bcs)
+     - nothing; the largest V_BC of the input pair reaches 0.45 V at
+       30 GHz, above the 0.4 V budget, and g rises to 0.71
+     - bcs resistors at cold lift the gm2 tail
+   * - fast_hot_low (ff, 1.14 V, 85 C, bcs)
+     - nothing
+     -
    * - ff_wcs_hot (ff, 1.26 V, 85 C, wcs)
-     - gain 2.12 dB and flatness 5.31 dB at 26 GHz, flatness 4.90 dB at
-       30 GHz
-     - the wcs passives lower the tank Q at the hot end
+     - nothing (gain 3.08 dB at 26 GHz)
+     -
 
-Both are listed in ``signoff/pending``. They call for a gm2 tail that tracks
-r_e at hot as well as at the named corners.
+The slow_hot items are listed in ``signoff/pending``. They call for a gm2
+tail that tracks r_e at hot as well as at the named corners. On the
+schematic of the circuit before the bank was re-centred, ff_wcs_hot missed
+the gain at 26 GHz (2.12 dB), which the extracted core now meets.
 
 Flatness trials
 ---------------

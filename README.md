@@ -28,15 +28,15 @@ The extracted figures below were made by the `signoff run` of `.ci/run` on a cle
 | function: the same at every corner | at least 3 dB | 11.17 | 10.90 | 11.52 | 11.64 | 11.48 | 11.70 | met |
 | power, both channels, hungriest code with input applied | at most 21 mW | 20.88 | | | 20.71 | | | met |
 | phase_error, 16 mismatch samples per corner | at most 3 deg | no samples | no samples | no samples | 4.65 | 5.64 | 4.15 | missed, 12 of 48 over |
-| gain_3f, worst of 26 to 30 GHz and -10 to 0 dBm | at least 3 dB | SCH_GAIN | 4.05 | 2.97 | 4.71 | missed at slow, 29.5 GHz |
-| suppression, worst of the same | at least 25 dB | SCH_SUPP | 34.06 | 30.11 | 35.57 | met |
-| flatness, worst of 26 to 30 GHz | at most 4 dB | SCH_FLAT | 4.84 | 4.60 | 5.02 | missed, 27 of 27 over |
-| ringdown, worst code | at most 5 ns | SCH_RING | 1.72 | 1.66 | 1.82 | met |
+| gain_3f, worst of 26 to 30 GHz and -10 to 0 dBm | at least 3 dB | 4.12 | 4.39 | 5.98 | 4.05 | 2.97 | 4.71 | missed at slow, 29.5 GHz |
+| suppression, worst of the same | at least 25 dB | 33.72 | 32.68 | 37.18 | 34.06 | 30.11 | 35.57 | met |
+| flatness, worst of 26 to 30 GHz | at most 4 dB | 4.68 | 5.42 | 4.67 | 4.84 | 4.60 | 5.02 | missed, 27 of 27 over |
+| ringdown, worst code | at most 5 ns | 1.77 | 1.71 | 1.89 | 1.72 | 1.66 | 1.82 | met |
 | stability, small-signal gm2 R, worst code | at most 1 | 0.57 | 0.56 | 0.60 | 0.58 | 0.58 | 0.60 | met |
 | bias_stability, worst loop's phase margin | at least 45 deg | 81.6 | 85.5 | 74.1 | 70.7 | 74.2 | 69.1 | met |
 | startup, both gm1 tails within 5 % | at most 1000 ns | 79 | 89 | 74 | 75 | 87 | 67 | met |
 | gm1_tail (the project's own row) | at least 5 mA | 5.82 | 5.50 | 6.11 | 5.82 | 5.49 | 6.10 | met |
-| suppression_stretch | at least 32 dB | SCH_SUPP | 34.06 | 30.11 | 35.57 | missed at slow (stretch) |
+| suppression_stretch | at least 32 dB | 33.72 | 32.68 | 37.18 | 34.06 | 30.11 | 35.57 | missed at slow (stretch) |
 | model_agreement, gain_ripple_stretch | | | | | | | | model not built |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | | | | | | | logic not built |
 
@@ -76,8 +76,8 @@ You need the IHP SG13G2 PDK, ngspice 45, Tcl 8.6 with tcltest, and `signoff`, th
 | `make signoff` | builds the layout and its simulation netlists, then runs `signoff run` on `signoff/emmlox_core.toml` (DRC, LVS, extraction and the drawn core's rows) and on `signoff/emmlox.toml` (every locked row at every corner on the extracted core, with the mismatch samples) | CI_WALL_MIN minutes on 8 cores, CI_CPU_MIN CPU-minutes |
 | `make pending` | prints `signoff/pending` | instant |
 | `make mismatch` | runs the function bench at tt with 16 mismatch samples, on the extracted core | 22 to 36 CPU-minutes (two runs, on a lightly and a heavily loaded machine) |
-| `make schematic` | runs every bench at the three corners without mismatch on the schematic with estimated wire loads (`runs/schematic.toml`), for the schematic column of the results | SCHEMATIC_TIME |
-| `make crossings` | runs each block's shortest bench once at the crossings of the specification's ranges and writes `runs/crossings.md` | 21 minutes on 8 cores |
+| `make schematic` | runs every bench at the three corners without mismatch on the schematic with estimated wire loads (`runs/schematic.toml`), for the schematic column of the results | about 30 minutes on the 8-core machine while other runs shared it |
+| `make crossings` | runs each block's shortest bench once at the crossings of the specification's ranges and writes `runs/crossings.md` | 14 minutes on the 8-core machine while other runs shared it, 22 CPU-minutes |
 | `make phase-split` | runs the -10 dBm phase points near 30 GHz with the mismatch of one device group at a time and writes `runs/phase_split.md` | about 2 CPU-hours, estimated |
 | `make trap-q12` | runs the band bench at tt, 26, 28 and 30 GHz with the trap inductor's Q at 28 GHz lowered from 20 to 12 | about 6 CPU-minutes |
 | `make bias-dc` | characterises he_bias alone at tt (`benches/bias_dc.spice`) | 20 seconds |
