@@ -1242,7 +1242,7 @@ CPU time
 --------
 
 The whole ``.ci/run`` on a clean clone of the committed design took
-CI_WALL_MIN minutes on the 8-core machine and CI_CPU_MIN CPU-minutes, measured by
+23 minutes on the 8-core machine and 164 CPU-minutes, measured by
 ``time`` around it with the machine otherwise idle. The 180 CPU-minutes that
 a 2-core machine can finish inside CI's limit are the budget. A ``make
 signoff`` of the same design on a machine shared with other runs took
