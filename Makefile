@@ -104,5 +104,5 @@ layout-plot: build/layout/emmlox_core.gds
 	$(PYTHON_EXE) doc/figures/layout_plot.py build/layout/emmlox_core.gds doc/figures/layout.png 1800
 
 # band bench at tt with the trap inductor's Q at 28 GHz lowered to 12
-trap-q12: pex
+trap-q12:
 	tclsh tools/trap_q12.tcl

@@ -1,5 +1,6 @@
 Emmlox bias bench: tails, start-up from zero supply, loop gain and gm2 transconductance
 .include $ROOT/benches/lib.spice
+.include $ROOT/circuits/he_sink.spice
 
 * supply ramp and PTAT reference
 * The reference has its own meter, so that the block's own current is read
@@ -24,11 +25,11 @@ Vtail2_q drain2_q 0 0.25
 Ibase vb1 0 30u
 
 Xbias vcc 0 iptat en qe_en band0 band1 band2 vb1 vb2 gate1_i gate1_q gate2_i gate2_q he_bias
-* tail sinks, copies of Xtail in he_input (gm1) and he_regen (gm2)
-Xtail1_i drain1_i gate1_i 0 0 sg13_lv_nmos w=400u l=0.3u ng=160
-Xtail1_q drain1_q gate1_q 0 0 sg13_lv_nmos w=400u l=0.3u ng=160
-Xtail2_i drain2_i gate2_i 0 0 sg13_lv_nmos w=175u l=0.3u ng=70
-Xtail2_q drain2_q gate2_q 0 0 sg13_lv_nmos w=175u l=0.3u ng=70
+* tail sinks, as he_input (gm1) and he_regen (gm2) place them
+Xtail1_i drain1_i gate1_i 0 he_sink fingers=160
+Xtail1_q drain1_q gate1_q 0 he_sink fingers=160
+Xtail2_i drain2_i gate2_i 0 he_sink fingers=70
+Xtail2_q drain2_q gate2_q 0 he_sink fingers=70
 
 * loop probes
 * Each loop passes through a small resistor in the block. A voltage source

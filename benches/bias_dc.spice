@@ -6,6 +6,7 @@ he_bias bias figures and enable transient
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../circuits/he_bias.spice
+.include ../circuits/he_sink.spice
 
 * supply, ramped from zero in 1 ns for the transient
 Vsupply vcc 0 DC 1.2 PWL(0 0 1n 1.2)
@@ -34,11 +35,11 @@ Vtail2_q drain2_q 0 0.25
 Rbase vb1 0 14.5k
 
 Xbias vcc_pin 0 iptat en qe_en band0 band1 band2 vb1 vb2 gate1_i gate1_q gate2_i gate2_q he_bias
-* tail sinks, copies of Xtail in he_input (gm1) and he_regen (gm2)
-Xtail1_i drain1_i gate1_i 0 0 sg13_lv_nmos w=400u l=0.3u ng=160
-Xtail1_q drain1_q gate1_q 0 0 sg13_lv_nmos w=400u l=0.3u ng=160
-Xtail2_i drain2_i gate2_i 0 0 sg13_lv_nmos w=175u l=0.3u ng=70
-Xtail2_q drain2_q gate2_q 0 0 sg13_lv_nmos w=175u l=0.3u ng=70
+* tail sinks, as he_input (gm1) and he_regen (gm2) place them
+Xtail1_i drain1_i gate1_i 0 he_sink fingers=160
+Xtail1_q drain1_q gate1_q 0 he_sink fingers=160
+Xtail2_i drain2_i gate2_i 0 he_sink fingers=70
+Xtail2_q drain2_q gate2_q 0 he_sink fingers=70
 
 .options method=gear reltol=1e-4
 

@@ -32,10 +32,9 @@ XQ_ng out_p base_n tail gnd npn13G2 Nx=1
 XQ_nh out_p base_n tail gnd npn13G2 Nx=1
 
 * tail sink
-* 160 fingers of the 2.5u by 0.3u master in he_bias, whose filtered gate
-* arrives on gate. It runs at 14 uA/um, and from 0.25 to 0.18 V of drain
-* the current falls about 7 %.
-Xtail tail gate gnd gnd sg13_lv_nmos w=400u l=0.3u ng=160
+* 160 fingers at 14 uA/um. From 0.25 to 0.18 V of drain the current falls
+* about 7 %.
+Xtail tail gate gnd he_sink fingers=160
 
 * estimated wiring, from the drawn channel's extraction
 XCw_bp base_p gnd cparasitic c=40f

@@ -14,9 +14,8 @@ XQ_nc out_n base_n tail gnd npn13G2 Nx=1
 XQ_nd out_n base_n tail gnd npn13G2 Nx=1
 
 * tail sink
-* 70 fingers of the 2.5u by 0.3u master in he_bias, whose filtered gate
-* arrives on gate. 10 uA/um at code 7.
-Xtail tail gate gnd gnd sg13_lv_nmos w=175u l=0.3u ng=70
+* 70 fingers, 10 uA/um at code 7
+Xtail tail gate gnd he_sink fingers=70
 
 * base dividers
 * Each base sees about two thirds of the opposite tank swing, so the pair

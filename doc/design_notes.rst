@@ -88,14 +88,15 @@ Operating point at typical
      - Reason
    * - he_input
      - 2 pF cap_cmim coupling, 2 x 50 ohm rppd termination centred on vb1,
-       eight npn13G2 Nx = 1 per side, the gm1 tail sink (400 um by 0.3 um)
+       eight npn13G2 Nx = 1 per side, the gm1 tail sink (he_sink, 160
+       fingers of 2.5 um by 0.3 um)
      - Eight devices lower the pair's emitter resistance so that it switches
        on the -10 dBm drive (see the flatness trials). The sink sits beside
        the pair, so the tail node stays small.
    * - he_regen
      - four npn13G2 Nx = 1 per side, bases fed from the opposite tank through
        a 96 fF / 24 fF cap_cmim divider, 10 kohm rppd base feeds, the gm2
-       tail sink (175 um by 0.3 um)
+       tail sink (he_sink, 70 fingers)
      - Four devices degenerate less than two, so g follows the tail current
        on every code, and the stronger divider compresses gm2 at 0 dBm.
    * - he_bank
@@ -104,7 +105,8 @@ Operating point at typical
        fingers)
      - Sized on the extracted core so that code 0 stays above 30.5 GHz at
        slow and code 7 below 25.5 GHz at fast (see the bank trials). The
-       codes sit at 31.6 to 24.2 GHz at tt.
+       codes sit at 31.6 to 24.2 GHz at tt (regen bench, sign-off run,
+       extracted).
    * - he_trap
      - two 55.2 um cap_cmim per side, 9.14 pF per side, bottom plates on the
        trap nodes
@@ -278,7 +280,7 @@ slow, 26 and 27 GHz:
 
    * - Change
      - Gain at slow, 26 GHz (dB)
-     - Power at tt (mW)
+     - Power at tt (mW), function bench without samples
    * - Trial g as it was
      - 2.79
      - 19.81
@@ -288,13 +290,12 @@ slow, 26 and 27 GHz:
    * - and the gm1 tail from 5.5 to 5.75 mA
      - 2.95
      - 20.70
-   * - and the bank of trial i
+   * - and the bank of trial i (the sign-off run)
      - 3.00
-     - 20.70
+     - 20.71
 
-The margin at slow, 26 GHz is therefore only a few hundredths of a dB. The
-design keeps all three changes. The power of trial i at tt is 20.70 mW
-against the 21 mW limit.
+The margin at slow, 26 GHz is therefore only a few thousandths of a dB. The
+design keeps all three changes, at 20.71 mW against the 21 mW limit.
 
 The trap
 --------
@@ -974,8 +975,9 @@ Mismatch samples told by I/Q symmetry
 Start-up window across the code step
    The bias bench steps to code 7 at 2.2 us, and on the drawn bias block the
    gm1 tails moved by more than 5 % for about 12 ns after the step, so
-   ``startup_ns`` read 2212 ns at tt. The start-up window now ends at
-   2.1 us, and the same run reads 43 ns.
+   ``startup_ns`` read 2212 ns at tt (``signoff sim`` bias at tt on the
+   extracted bias block, before the sinks moved). The start-up window now
+   ends at 2.1 us, and the same run reads 43 ns.
 
 Extraction finger by finger
    Signoff's own netlist of the drawn core has one device per finger, 1544
@@ -1148,15 +1150,17 @@ Switch fingers coupling the switch nodes
    ran drain beside source over the whole finger. The drain vias now sit on
    the near 40 % of each contact and the source vias on the far 40 %, each
    under its own bar, with contacts over 30 % of the finger. With the 3 um
-   fingers of that time the open switches coupled 17, 29 and 59 fF.
+   fingers of that time the open switches coupled 17, 29 and 59 fF
+   (``layout/node_caps.py`` on the extracted core, as every capacitance of
+   this section).
 
 Tail nodes strapped from the bias
    With the tail sinks in the central bias block each tail node carried 250
    to 350 fF of strap, which undoes the pair's limiting (flatness trial L).
-   The four sinks moved into the channels (the gm1 sink into he_input, the
-   gm2 sink into he_regen), with the filtered gates as the ports between
-   bias and channel. The bias bench carries copies of the sinks and printed
-   the same figures as before at tt. Half of each sink stands over its
+   The four sinks moved into the channels as he_sink instances (160 fingers
+   in he_input, 70 in he_regen), with the filtered gates as the ports
+   between bias and channel. The bias bench places the same he_sink cells
+   and printed the same figures as before at tt. Half of each sink stands over its
    pair's devices, the emitters and sink drains meet on a short Metal3 track,
    and Metal4 links join the two halves across the tank tracks. The gm1 tail
    fell from 344 to 68 fF and the gm2 tail from 247 to 32 fF. A third of the

@@ -4,8 +4,9 @@ Design review
 The design plan, Emmlox architecture, was reviewed before design work by
 reviewers who had no part in it. Each finding below is kept with its failing case, its severity, the fix that
 the plan took, and the test or run that now covers it. A figure names the run
-that made it. Every figure here is from the schematic (transistors with
-estimated wire loads), because no layout exists yet. Where nothing covers a
+that made it. The figures of the first two sections are from the schematic
+(transistors with estimated wire loads), made before the core was drawn, and
+those of the third section from the extracted core. Where nothing covers a
 finding yet, the table says so.
 
 First review of the plan

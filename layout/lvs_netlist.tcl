@@ -8,7 +8,7 @@ file mkdir [file dirname $output]
 
 set text "* Emmlox core for layout checks, written by layout/lvs_netlist.tcl\n"
 set dropped 0
-foreach block {he_input he_regen he_bank he_trap he_channel he_bias emmlox_core} {
+foreach block {he_sink he_input he_regen he_bank he_trap he_channel he_bias emmlox_core} {
     set file [open [file join $root circuits $block.spice]]
     foreach line [split [read $file] \n] {
         if {[regexp -nocase {^\s*x\S*(\s+\S+)+\s+cparasitic(\s|$)} $line]} {

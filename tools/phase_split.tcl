@@ -7,13 +7,13 @@ set harmonics::verbose 0
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set build [file join $root build phase_split]
-set cells {he_input he_regen he_bank he_trap he_bias}
+set cells {he_sink he_input he_regen he_bank he_trap he_bias}
 set samples [expr {[llength $argv] > 0 ? [lindex $argv 0] : 8}]
 set corner [expr {[llength $argv] > 1 ? [lindex $argv 1] : "tt"}]
 set jobs [expr {[llength $argv] > 2 ? [lindex $argv 2] : 3}]
 
-# Name each group by its blocks and device prefixes. The tail sinks sit in
-# he_input and he_regen but belong to the bias group.
+# Name each group by its blocks and device prefixes. The tail sinks are
+# placed in he_input and he_regen but belong to the bias group.
 set groups {
     gm1          {he_input {XQ_}}
     input_pass   {he_input {XCc XRt}}
@@ -21,7 +21,7 @@ set groups {
     regen_pass   {he_regen {XCa XCb XRb}}
     bank         {he_bank {X}}
     trap         {he_trap {X}}
-    bias         {he_bias {X} he_input {Xtail} he_regen {Xtail}}
+    bias         {he_bias {X} he_sink {X}}
 }
 
 # Decide whether a device line stays mismatched

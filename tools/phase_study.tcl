@@ -4,7 +4,7 @@
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set cells {he_input he_regen he_bank he_trap he_bias}
+set cells {he_sink he_input he_regen he_bank he_trap he_bias}
 set decks {function band regen ringdown}
 
 proc read_text {path} {

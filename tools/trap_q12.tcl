@@ -27,7 +27,7 @@ set config [open [file join $build trap_q12.toml] w]
 puts $config "include = \"signoff/emmlox.limits.toml\""
 puts $config "name = \"emmlox\""
 puts $config "\[library\]"
-puts $config "cells = \[\"he_input\", \"he_regen\", \"he_bank\", \"he_trap\", \"he_bias\"\]"
+puts $config "cells = \[\"he_sink\", \"he_input\", \"he_regen\", \"he_bank\", \"he_trap\", \"he_bias\"\]"
 puts $config "schematic = \"circuits/{cell}.spice\""
 puts $config "\[\[bench\]\]"
 puts $config "name = \"band\""

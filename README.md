@@ -57,7 +57,7 @@ The plot shows the band bench's figures from the same run, drawn by `doc/figures
 
 ![The drawn core, I channel left and Q channel right of the shared bias](doc/figures/layout.png)
 
-At tt the hungriest code (code 7) draws 20.71 mW with input applied, of which 20.30 mW is the tank inductor current, 0.35 mW the vcc pin, 0.06 mW the PTAT reference and 0.003 mW the trap inductors.
+In the same run, on the extracted core at tt, the hungriest code (code 7) draws 20.71 mW with input applied, of which 20.30 mW is the tank inductor current, 0.35 mW the vcc pin, 0.06 mW the PTAT reference and 0.003 mW the trap inductors.
 
 The rows not met, and the parts not built yet, are listed in `signoff/pending`, which `make test` prints. The reasons and the trials behind them are in `doc/design_notes.rst`, and the review findings with the runs that cover them are in `doc/design_review.rst`.
 
@@ -128,9 +128,10 @@ Each configuration carries a deliberate slip that its fault check applies to a c
 
 | block | file | contents |
 |---|---|---|
-| he_input | `circuits/he_input.spice` | 2 pF cap_cmim coupling, 2 x 50 ohm rppd termination centred on vb1, eight npn13G2 Nx = 1 per side, the gm1 tail sink |
-| he_regen | `circuits/he_regen.spice` | cross-coupled npn13G2 pair, four Nx = 1 per side, 96 fF / 24 fF cap_cmim base dividers, rppd base feeds from vb2, the gm2 tail sink |
-| he_bank | `circuits/he_bank.spice` | 38 fF fixed cap_cmim and three switched branches (cap_cmim, sg13_lv switch with 4 um fingers, cap_cmim); AC code centres from 31.6 to 24.2 GHz at tt on the extracted core (regen bench) |
+| he_input | `circuits/he_input.spice` | 2 pF cap_cmim coupling, 2 x 50 ohm rppd termination centred on vb1, eight npn13G2 Nx = 1 per side, the gm1 tail sink (he_sink, 160 fingers) |
+| he_regen | `circuits/he_regen.spice` | cross-coupled npn13G2 pair, four Nx = 1 per side, 96 fF / 24 fF cap_cmim base dividers, rppd base feeds from vb2, the gm2 tail sink (he_sink, 70 fingers) |
+| he_sink | `circuits/he_sink.spice` | a tail sink of 2.5 um by 0.3 um fingers on the filtered gate from he_bias, placed beside its pair; the bias bench places the same cells |
+| he_bank | `circuits/he_bank.spice` | 38 fF fixed cap_cmim and three switched branches (cap_cmim, sg13_lv switch with 4 um fingers, cap_cmim); AC code centres from 31.6 to 24.2 GHz at tt on the extracted core (regen bench, sign-off run) |
 | he_trap | `circuits/he_trap.spice` | two 4.57 pF cap_cmim per side from the tank node to the trap node |
 | he_bias | `circuits/he_bias.spice` | PTAT and flat VBE/rppd rails, the masters and filtered gates of the tail sinks, gm2 legs switched by band, shunt-regulated vb1, en and qe_en gating |
 | he_channel | `circuits/he_channel.spice` | he_input, he_regen, he_bank and he_trap on one tank |
@@ -179,6 +180,6 @@ The post scripts read the waveforms through `tools/harmonics.tcl`, which compute
 | `layout/` | the Magic scripts of the drawn core and their GDS and netlist steps |
 | `tools/` | the harmonic measurement, the figure tables and the study scripts |
 | `tests/` | tcltest cases and their generated inputs |
-| `signoff/` | the two configurations, the locked limits and the pending list |
+| `signoff/` | the two configurations, the benches they share with `runs/schematic.toml`, the locked limits and the pending list |
 | `runs/` | the crossings and schematic configurations, the crossings record and the phase split and attempts |
 | `doc/` | design notes, the design review and the figures |
