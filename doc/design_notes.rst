@@ -535,6 +535,10 @@ smaller, and its 0 dBm gain of 2.97 dB misses the gain row. Code 1 there
 gives 9.45 dB (the same run's waveforms, read by ``tools/harmonics.tcl``).
 The gain row therefore follows the flatness row at that point.
 
+The band bench also prints the input pair's largest base-collector voltage
+at 0 dBm. It reaches 0.47 V at slow, 28 GHz, over the 0.4 V budget of the
+design. No row judges it, and ``signoff/pending`` lists it.
+
 I/Q phase
 ---------
 
@@ -1247,7 +1251,10 @@ CPU time
 
 The whole ``.ci/run`` on a clean clone of the committed design took
 23 minutes on the 8-core machine and 164 CPU-minutes, measured by
-``time`` around it with the machine otherwise idle. The 180 CPU-minutes that
+``time`` around it with the machine otherwise idle. A second clean-clone
+run, after the tail sink became a cell of its own (which leaves the
+extracted netlists and every figure unchanged), took 25 minutes and
+180 CPU-minutes, so the spread between runs alone spans the margin. The 180 CPU-minutes that
 a 2-core machine can finish inside CI's limit are the budget. A ``make
 signoff`` of the same design on a machine shared with other runs took
 196.7 CPU-minutes, which reads high because runs that share the cores each

@@ -31,8 +31,10 @@ First review of the plan
        tail 5 mA per channel held flat over temperature, gain budgeted midway
        between codes.
      - Rows ``function_typical``, ``function`` and ``gain_3f`` (band bench at
-       0 dBm on every point). All three are met in the sign-off run of the
-       trap revision (``gain_3f`` 3.36 dB worst).
+       0 dBm on every point). ``function_typical`` and ``function`` are met
+       on the extracted core (11.48 dB worst). ``gain_3f`` misses at one
+       point, slow, 29.5 GHz (2.97 dB), where the band bench keeps the code
+       whose flatness misses by less. Listed.
    * - 2
      - Unterminated inputs forward-bias the input pair's base-collector
        junction at the slow corner.
@@ -40,8 +42,8 @@ First review of the plan
      - serious
      - 100 ohm termination with vb1 at its centre tap, V_BC budget +0.4 V.
      - The band bench prints ``vbc_max_v`` at 0 dBm on every point and
-       corner. The largest is 0.46 V at slow in the sign-off run
-       of the trap revision, over the 0.4 V budget, which no row judges.
+       corner. The largest is 0.47 V at slow, 28 GHz on the extracted core,
+       over the 0.4 V budget, which no row judges. Listed.
        ``make crossings`` keeps the crossings in ``runs/crossings.md``.
    * - 3
      - The bank did not cover the band at the corners, and binary weights
@@ -158,7 +160,7 @@ checked with the shortest run that shows it.
      - The gm1 tail budget uses the required minimum as its typical value.
      - Holds. The bias bench reads 5.01 mA at tt and 4.59 mA at slow.
      - Fixed. The project's own row ``gm1_tail`` (at least 5 mA at every
-       corner) reads 5.29 mA at slow with the lean bias block.
+       corner) reads 5.49 mA at slow on the extracted bias block.
      - Row ``gm1_tail`` (bias bench).
 
 Review of the first cut and the third revision
@@ -276,4 +278,5 @@ bias block in the sign-off run that ``doc/design_notes.rst`` names.
        0.5 ps and run 2.5 ns, and the extracted core is simulated with each
        multi-finger MOS as one device.
      - Each bench's CPU time in the design notes and the README. A whole
-       ``.ci/run`` took 164 CPU-minutes on a clean clone.
+       ``.ci/run`` took 164 and 180 CPU-minutes in two clean-clone runs, at the
+       edge of the 180 CPU-minute budget, which is listed.
