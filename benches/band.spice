@@ -82,12 +82,12 @@ foreach code $candidates
     echo "band: transient on code $code at $level dBm"
     alterparam p1 = $level
     reset
-    tran 0.5p 2.5n 0 0.5p
+    tran 0.5p 2.2n 0 0.5p
     wrdata wave_code{$code}_level{$level}.txt in_i in_q out_i out_q
   end
 
   * record V_BC of the input pair at 0 dBm
-  meas tran vbc_max max v(vbc) from=1n to=2.5n > /dev/null
+  meas tran vbc_max max v(vbc) from=1n to=2.2n > /dev/null
   echo "vbc_code{$code} = $&vbc_max" >> meta.txt
 end
 .endc

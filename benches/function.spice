@@ -158,11 +158,11 @@ foreach code $transients
   alterparam code = $code
   reset
 
-  * The figures come from the last 9 periods. From a 2.5 to a 3 ns record
-  * they move by 0.01 dB and 0.012 deg at most, so 2.5 ns is enough. The
-  * power needs only the settled supply current, so a transient on the
-  * hungriest code alone stops at 1.5 ns.
-  set stop = 2.5n
+  * The figures come from the last 6 periods. Against the last 9 periods
+  * of a 2.5 ns record they move by 0.006 dB and 0.009 deg at most, so
+  * 2.2 ns is enough. The power needs only the settled supply current, so
+  * a transient on the hungriest code alone stops at 1.5 ns.
+  set stop = 2.2n
   set candidate = 0
   foreach other $candidates
     if $other = $code
@@ -190,13 +190,13 @@ alterparam code = $nearest30
 echo "function: transient on code $nearest30 at -10 dBm, its own centre"
 alterparam fdrive = $edge_drive
 reset
-tran 0.5p 2.5n 0 0.5p
+tran 0.5p 2.2n 0 0.5p
 wrdata wave_edge.txt in_i in_q out_i out_q
 
 echo "function: transient on code $nearest30 at -10 dBm, halfway to code $second30"
 alterparam fdrive = $between_drive
 reset
-tran 0.5p 2.5n 0 0.5p
+tran 0.5p 2.2n 0 0.5p
 wrdata wave_between.txt in_i in_q out_i out_q
 .endc
 .end

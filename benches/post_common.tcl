@@ -6,7 +6,7 @@ set harmonics::verbose 0
 
 namespace eval post {
     variable directory ""
-    variable periods 9
+    variable periods 6
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable limits signoff/emmlox.limits.toml
 }
