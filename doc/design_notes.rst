@@ -1299,8 +1299,8 @@ transients were then cut to 2.2 ns, read over their last 6 periods instead
 of 9, and the ring-down record ends 3.1 ns after removal unless the output
 is still above 0.5 mV over its last 0.5 ns, in which case the run goes on to
 the full 5.1 ns. The window starts at the same point, about 1.55 ns, so only
-the later, better settled periods are dropped. The waveforms of the clean-
-clone sign-off run of the previous design state, cut at 2.2 ns and read over
+the later, better settled periods are dropped. The waveforms of the clean-clone
+sign-off run of commit f1cc3c0, cut at 2.2 ns and read over
 6 periods, gave figures within 0.006 dB of gain, 0.03 dB of suppression,
 0.004 dB of flatness and 0.009 deg of phase of the recorded ones, over all
 54 band transients and the 102 phase points of the 48 samples and 3 nominal
@@ -1310,8 +1310,8 @@ of CPU, and the ring-down of code 0 at fast gave 1.818 ns in 62 s, the same
 figure as the 7.1 ns record, with 0.08 mV left at its end. Profiled at slow,
 the model evaluation of the 50 npn13G2 (VBIC with self-heating) and 53 MOS
 takes 73 % of each transient step and the matrix factorisation 17 %, and a
-relative tolerance of 1e-3 in place of 1e-4 saved only 6 %, so the kit's
-1e-4 stays.
+relative tolerance of 1e-3 in place of 1e-4 saved only 6 %, so the benches keep
+1e-4.
 The lean bias block cut a 0.6 ns transient of the whole core from 7.3 s to
 2.8 s of CPU earlier, and the power transient stops at 1.5 ns and runs on the
 nominal run alone.
