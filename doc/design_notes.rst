@@ -1303,8 +1303,9 @@ the later, better settled periods are dropped. The waveforms of the clean-clone
 sign-off run of commit f1cc3c0, cut at 2.2 ns and read over
 6 periods, gave figures within 0.006 dB of gain, 0.03 dB of suppression,
 0.004 dB of flatness and 0.009 deg of phase of the recorded ones, over all
-54 band transients and the 102 phase points of the 48 samples and 3 nominal
-runs. Rerun by ``signoff sim``, the band bench at slow and 29.5 GHz gave
+129 band transients (27 points, one or two candidate codes, three levels),
+and over all 306 transients of the 48 samples and 3 nominal function runs
+(the 28 GHz candidates and the two -10 dBm phase points). Rerun by ``signoff sim``, the band bench at slow and 29.5 GHz gave
 2.973 dB, 30.105 dB and 4.541 dB against 2.970, 30.110 and 4.539, in 167 s
 of CPU, and the ring-down of code 0 at fast gave 1.818 ns in 62 s, the same
 figure as the 7.1 ns record, with 0.08 mV left at its end. Profiled at slow,
