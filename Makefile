@@ -106,3 +106,13 @@ layout-plot: build/layout/emmlox_core.gds
 # band bench at tt with the trap inductor's Q at 28 GHz lowered to 12
 trap-q12:
 	tclsh tools/trap_q12.tcl
+
+# control logic: Icarus benches around the model, and the OpenROAD flow with
+# its timing at the slow and fast corners
+.PHONY: ctrl-bench ctrl-flow
+
+ctrl-bench:
+	benches/ctrl_bench.sh
+
+ctrl-flow:
+	flow/ctrl_flow.sh

@@ -1,5 +1,5 @@
 #!/bin/bash
-# Control logic bench: load bench with the model, then the reset test
+# Control logic benches
 set -u
 
 model=${EMMLOX_MODEL:-model/emmlox_model.sv}

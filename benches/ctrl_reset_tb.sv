@@ -1,4 +1,4 @@
-// Control logic reset at random points of a shift
+// Control logic reset test
 `timescale 1ps/1fs
 
 module ctrl_reset_tb;

@@ -1,4 +1,4 @@
-// Control logic around the model: every word, its load and its settling
+// Control logic load bench
 `timescale 1ps/1fs
 
 module ctrl_tb;
@@ -128,7 +128,7 @@ module ctrl_tb;
     #(HALF_PS);
     watching = 1;
 
-    // every word once, in an order that toggles the enables often
+    // load every word once, in an order that toggles the enables often
     for (int i = 0; i < 32; i++) begin
       word = 5'((i * 13) % 32);
       load_word(word);

@@ -1,5 +1,5 @@
 #!/bin/bash
-# Control logic through the stock OpenROAD flow, then sign-off timing
+# Control logic flow and timing
 set -u
 
 root=$(pwd)

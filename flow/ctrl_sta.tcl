@@ -1,4 +1,4 @@
-# Sign-off timing of the routed control logic at one library corner
+# Control logic timing at one corner
 
 set corner $::env(CTRL_CORNER)
 set results $::env(CTRL_RESULTS)

@@ -14,8 +14,9 @@ module emmlox_ctrl (
 
   logic [4:0] shift;
 
-  // shift MSB first while sle is low; the register also resets to the
-  // reset word, so a load with no word shifted in keeps the reset state
+  // shift MSB first while sle is low
+  // The shift register resets to the reset word too, so a load with no new
+  // word after reset keeps the reset state.
   always_ff @(posedge sclk or negedge rst_n)
     if (!rst_n)
       shift <= RESET_WORD;
