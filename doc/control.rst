@@ -115,7 +115,8 @@ Verification
 ``make ctrl-bench`` runs ``benches/ctrl_bench.sh``, which ``signoff`` runs
 as the bench ctrl_bench. It compiles and runs two Icarus testbenches
 (``iverilog -g2012``) and stops with an error if either does not compile or
-run, or does not print its figure.
+run, or does not print its figure. To run the load bench on another model
+file, set ``EMMLOX_MODEL`` to its path.
 
 The load bench (``benches/ctrl_tb.sv``) places emmlox_ctrl ahead of the
 real-number model of the core (``model/emmlox_model.sv``), drives the model

@@ -18,8 +18,8 @@ fail() {
 
 # check the tools and the flow
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold the OpenROAD flow"
-for tool in make yosys openroad sta klayout; do
-    command -v "$tool" > /dev/null || fail "$tool not found"
+for tool in make python3 time stdbuf yosys openroad sta klayout; do
+    type -P "$tool" > /dev/null || fail "$tool not found"
 done
 for file in "$config" "$sdc" rtl/emmlox_ctrl.sv; do
     [ -f "$file" ] || fail "$file not found"
