@@ -106,3 +106,12 @@ layout-plot: build/layout/emmlox_core.gds
 # band bench at tt with the trap inductor's Q at 28 GHz lowered to 12
 trap-q12:
 	tclsh tools/trap_q12.tcl
+
+# datasheet figures from a sign-off run folder
+PLOT_RUN ?= build/signoff/emmlox
+PLOT_LABEL ?= signoff run in $(PLOT_RUN)
+
+.PHONY: plots
+
+plots:
+	tclsh tools/plots.tcl --label "$(PLOT_LABEL)" $(PLOT_RUN)
