@@ -116,3 +116,12 @@ ctrl-bench:
 
 ctrl-flow:
 	flow/ctrl_flow.sh
+
+# datasheet figures from a sign-off run folder
+PLOT_RUN ?= build/signoff/emmlox
+PLOT_LABEL ?= signoff run in $(PLOT_RUN)
+
+.PHONY: plots
+
+plots:
+	tclsh tools/plots.tcl --label "$(PLOT_LABEL)" $(PLOT_RUN)
