@@ -3,6 +3,8 @@
 include pdk.env
 PDK_ROOT ?= $(PDK_ROOT_DEFAULT)
 export PDK_ROOT
+FLOW_HOME ?= $(FLOW_HOME_DEFAULT)
+export FLOW_HOME
 
 CONFIG := signoff/emmlox.toml
 SIGNOFF := signoff
