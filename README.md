@@ -51,9 +51,9 @@ The drawn core has its own configuration, `signoff/emmlox_core.toml`, with DRC a
 | fmax, AC centre of code 0 | at least 30.5 GHz | 31.44 | 30.61 | 32.38 | met |
 | fmin, AC centre of code 7 | at most 25.5 GHz | 24.14 | 23.12 | 25.31 | met |
 
-![3f gain and suppression against output frequency at the three corners](doc/figures/band.png)
+![3f gain against output frequency at the three corners](doc/figures/band_gain.png)
 
-The plot shows the band bench's figures from the same run, drawn by `doc/figures/band_plot.tcl` (it needs gnuplot). Gain and suppression are the worst over -10, -5 and 0 dBm on the chosen code.
+The plot shows the band bench's gain from the same run, the worst over -10, -5 and 0 dBm on the chosen code, drawn by `make plots` (`tools/plots.tcl`, which needs gnuplot). The datasheet, `doc/datasheet.rst`, gives the ports, operating conditions, every row of the specification at each corner with the run behind each figure, the main curves, power-down, Q enhancement off and the control word.
 
 ![The drawn core, I channel left and Q channel right of the shared bias](doc/figures/layout.png)
 
