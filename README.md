@@ -63,7 +63,7 @@ The rows not met, and the parts not built yet, are listed in `signoff/pending`, 
 
 ## Using it
 
-You need the IHP SG13G2 PDK, ngspice 45, Tcl 8.6 with tcltest, and `signoff`, the project's sign-off command. `signoff` is a tool that the project needs but does not contain. The PDK is looked for under `$PDK_ROOT`, which defaults to `/opt/pdk`. That default is kept in `pdk.env`, which both the Makefile and `.ci/run` read. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the IHP SG13G2 PDK, ngspice 45, Tcl 8.6 with tcltest, Magic, KLayout with its Python module, Icarus Verilog 13 and Verilator 5 for the model and the control logic, Yosys and OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, by default `/opt/orfs/flow`) for the control logic's flow, and `signoff`, the project's sign-off command. `signoff` is a tool that the project needs but does not contain. The PDK is looked for under `$PDK_ROOT`, which defaults to `/opt/pdk`. That default is kept in `pdk.env`, which both the Makefile and `.ci/run` read. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | command | what it does | run time |
 |---|---|---|
@@ -81,6 +81,9 @@ You need the IHP SG13G2 PDK, ngspice 45, Tcl 8.6 with tcltest, and `signoff`, th
 | `make phase-split` | runs the -10 dBm phase points near 30 GHz with the mismatch of one device group at a time and writes `runs/phase_split.md` | about 2 CPU-hours, estimated |
 | `make trap-q12` | runs the band bench at tt, 26, 28 and 30 GHz with the trap inductor's Q at 28 GHz lowered from 20 to 12 | about 6 CPU-minutes |
 | `make bias-dc` | characterises he_bias alone at tt (`benches/bias_dc.spice`) | 20 seconds |
+| `make ctrl-bench` | runs the control logic's load testbench around the model and its reset test in Icarus (`benches/ctrl_bench.sh`) | about 2 CPU-seconds |
+| `make ctrl-flow` | takes emmlox_ctrl through the stock OpenROAD flow for ihp-sg13g2 and times it at the slow and fast corners (`flow/ctrl_flow.sh`) | about 1.5 minutes, under 2 CPU-minutes |
+| `make plots` | draws the datasheet's figures in `doc/figures/` from a sign-off run folder (`PLOT_RUN`, by default `build/signoff/emmlox`, and `PLOT_LABEL` for the titles); needs gnuplot | about 1 second |
 | `make cases` | writes the harmonic tool's test inputs again (`tests/cases/`) | 2 seconds |
 | `make clean` | removes `build/` | instant |
 
@@ -119,10 +122,11 @@ Each configuration carries a deliberate slip that its fault check applies to a c
 |---|---|---|---|
 | bias_compensation | `signoff/emmlox.toml` | he_bias's VBE-loop compensation capacitor typed 2.6 um instead of 26 um, in the schematic and in the layout script alike, so that LVS still matches and the extracted bias block carries the slip | row bias_stability (-37.1 deg at slow) |
 | layout_npn_pitch | `signoff/emmlox_core.toml` | the channels' npn pitch typed 7.0 um instead of 8.0 um | DRC (pSD.b, 44 errors) |
+| ctrl_load_edge | `signoff/emmlox.toml` | emmlox_ctrl's output register loads on the falling edge of sclk | row logic_bench |
 
 ### Continuous integration
 
-`.ci/run` installs the Debian packages it uses, checks for the tools that come with the machine (ngspice, Magic, KLayout, signoff), the PDK and a Python with the klayout module (`$PYTHON_EXE`), and runs `make test`: the unit tests, the layout build, both sign-off configurations and the pending list. Two runs on clean clones of the same simulations took 23 and 25 minutes on 8 cores and 164 and 180 CPU-minutes, so the sign-off sits at the edge of its 180 CPU-minute budget (listed in `signoff/pending`).
+`.ci/run` installs the Debian packages it uses, checks for the tools that come with the machine (ngspice, Magic, KLayout, signoff, Icarus, Verilator, Yosys, OpenROAD and OpenSTA), the PDK, the flow under `$FLOW_HOME` and a Python with the klayout module (`$PYTHON_EXE`), and runs `make test`: the unit tests, the layout build, both sign-off configurations and the pending list. Two runs on clean clones of the same simulations took 23 and 25 minutes on 8 cores and 164 and 180 CPU-minutes, so the sign-off sits at the edge of its 180 CPU-minute budget (listed in `signoff/pending`).
 
 ## Blocks
 
@@ -178,8 +182,10 @@ The post scripts read the waveforms through `tools/harmonics.tcl`, which compute
 | `circuits/` | one SPICE subcircuit per block |
 | `benches/` | ngspice decks, bench elements and post scripts |
 | `layout/` | the Magic scripts of the drawn core and their GDS and netlist steps |
+| `rtl/` | the control logic emmlox_ctrl in SystemVerilog |
+| `flow/` | the OpenROAD configuration, constraints and timing script of emmlox_ctrl |
 | `tools/` | the harmonic measurement, the figure tables and the study scripts |
 | `tests/` | tcltest cases and their generated inputs |
 | `signoff/` | the two configurations, the benches they share with `runs/schematic.toml`, the locked limits and the pending list |
 | `runs/` | the crossings and schematic configurations, the crossings record and the phase split and attempts |
-| `doc/` | design notes, the design review and the figures |
+| `doc/` | the datasheet, the control logic's user guide, design notes, the design review and the figures |
