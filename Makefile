@@ -106,3 +106,16 @@ layout-plot: build/layout/emmlox_core.gds
 # band bench at tt with the trap inductor's Q at 28 GHz lowered to 12
 trap-q12:
 	tclsh tools/trap_q12.tcl
+
+# real-number model in Verilator, built once for the model bench of every corner
+MODEL_SOURCES := model/emmlox_model.sv model/emmlox_model_tb.sv
+
+.PHONY: model
+
+model: build/model/emmlox_model_tb
+
+build/model/emmlox_model_tb: $(MODEL_SOURCES)
+	@echo "model: building the Verilator testbench"
+	mkdir -p build/model
+	verilator --binary --timing --no-sched-zero-delay --unroll-count 1 -O2 --top-module emmlox_model_tb --Mdir build/model/obj \
+		-o ../emmlox_model_tb $(MODEL_SOURCES) > build/model/build.log 2>&1 || { tail -30 build/model/build.log; exit 1; }
