@@ -25,6 +25,7 @@ module emmlox_model #(parameter string PARAMS = "model/params_tt.txt") (
   localparam real SWING_MIN = 1e-4;
   localparam real SWING_MAX = 10.0;
   localparam real TOLERANCE = 1e-4;
+  localparam real REGEN_MARGIN = 0.99;
 
   // tank of each code, from the AC runs
   real centre_plain_hz [CODES];
@@ -303,7 +304,9 @@ module emmlox_model #(parameter string PARAMS = "model/params_tt.txt") (
       target_ph3 = wrap180(3.0*phase_deg + drive_phase(pin_dbm) + tank_phase(code, qe_en, frequency, g));
       target_a1 = current1*trap_residue(code, fin_hz);
       regen = qe_en && g_small[code] >= 1.0;
-      tau_s = q_plain[code]/(1.0 - g)/(PI*frequency);
+      // A regenerating code can settle with g just under 1, so its Q_eff in
+      // force is held at 100 Q_t to keep the settling steps within the time range.
+      tau_s = q_plain[code]/(1.0 - (g < REGEN_MARGIN ? g : REGEN_MARGIN))/(PI*frequency);
     end
     revision = revision + 1;
   endtask
