@@ -41,6 +41,39 @@ proc model::progress {message} {
     flush stdout
 }
 
+# CPU seconds of this script and its finished children, where /proc has them
+proc model::cpu_seconds {} {
+    variable ticks
+    if {![info exists ticks]} {
+        if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks]} {
+            set ticks ""
+        }
+    }
+    if {$ticks eq "" || [catch {open /proc/self/stat} channel]} {
+        return ""
+    }
+    set fields [regexp -all -inline {\S+} [lindex [split [read $channel] ")"] end]]
+    close $channel
+    set total 0
+    foreach index {11 12 13 14} {
+        incr total [lindex $fields $index]
+    }
+    return [expr {double($total)/$ticks}]
+}
+
+proc model::step_done {name} {
+    variable last_cpu
+    set now [cpu_seconds]
+    if {$now eq ""} {
+        return
+    }
+    if {![info exists last_cpu]} {
+        set last_cpu 0.0
+    }
+    progress [format "%s took %.1f s of CPU" $name [expr {$now - $last_cpu}]]
+    set last_cpu $now
+}
+
 proc model::environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail "$name is not set; run this through signoff"
@@ -411,8 +444,11 @@ proc model::main {} {
 
     # block runs on the configured netlists
     set tank [tank_block]
+    step_done "the tank runs"
     set drive [drive_block]
+    step_done "the switched pair runs"
     set tails [tail_block]
+    step_done "the gm2 tail runs"
     set params [file join $directory params.txt]
     write_params $params $tank $drive $tails
     progress "parameters written to $params"
@@ -427,7 +463,9 @@ proc model::main {} {
 
     # the model in both simulators
     set icarus [simulate icarus $params $check_code]
+    step_done "Icarus"
     set verilator [simulate verilator $params $check_code]
+    step_done "Verilator"
     set difference [compare $icarus $verilator]
     progress [format "Icarus and Verilator differ by %.2g dB at most" $difference]
 
@@ -435,6 +473,7 @@ proc model::main {} {
     progress [format "whole core on code %d at %.2f GHz and %g dBm" $check_code [expr {$check_fout/1e9}] $check_level]
     deck model_point.spice point [list @FOUT@ $check_fout @CODE@ $check_code @LEVEL@ $check_level]
     spice point
+    step_done "the whole core run"
     if {[catch {harmonics::measure [expr {$check_fout/3.0}] 9 "" "" [list [path point.txt]]} measured]} {
         fail "point.txt: $measured"
     }

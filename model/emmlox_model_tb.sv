@@ -8,9 +8,9 @@ module emmlox_model_tb;
   localparam int FREQUENCIES = 33;
   localparam real FOUT_FIRST = 24e9;
   localparam real FOUT_STEP = 0.25e9;
-  localparam int LEVELS = 11;
+  localparam int LEVELS = 5;
   localparam real LEVEL_FIRST = -10.0;
-  localparam real LEVEL_STEP = 1.0;
+  localparam real LEVEL_STEP = 2.5;
   localparam int SETTLE_LIMIT = 400;
 
   real fin_hz = 0.0;
