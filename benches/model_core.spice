@@ -1,4 +1,7 @@
 * Emmlox core with its sources and pins, for the model bench
+* The model bench writes its own decks around the configured netlists, so it
+* keeps this copy of core_tb.spice without the V_BC probe, whose inner net
+* names only signoff's own decks map onto the extraction.
 
 .param toff=1 acmag=0 enable=1 qe=1 trap=1 trapq3f=40
 

@@ -9,7 +9,7 @@ Emmlox model block runs: tank of every code, gm2 R and the impedance at the fund
 * test current into outi_p and out of outi_n
 Itest outi_n outi_p dc 0 ac 1
 
-* gm2 base swing of the I channel, for its divider ratio
+* gm2 base swing of the I channel, for its divider ratio, by extracted net names
 Bbase_i base_i 0 V = v(xcore.xchi_xregen_base_p) - v(xcore.xchi_xregen_base_n)
 
 .control
