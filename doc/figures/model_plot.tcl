@@ -139,3 +139,47 @@ plot @PLOT@
 exec gnuplot << $script
 file delete $band_data $level_data
 puts stderr "model_plot: wrote $png"
+
+# Print the model's figures for the rows of the band and function benches
+# Points as in those benches: 26 to 30 GHz by 0.5 GHz at -10, -5 and 0 dBm on
+# the model's best code, and 28 GHz at -5 dBm for the function row.
+puts [format "%-6s %12s %14s %12s %16s" corner gain_3f_dB suppression_dB flatness_dB function_gain_dB]
+foreach corner $corners {
+    set gain 1e9
+    set suppression 1e9
+    set flatness 0.0
+    set function ""
+    set outputs [dict create]
+    set codes [dict create]
+    foreach row [table [file join $run $corner icarus band.txt]] {
+        set fout [dict get $row fout_hz]
+        set level [dict get $row pin_dbm]
+        set step [expr {($fout - 26e9)/0.5e9}]
+        if {abs($step - round($step)) > 1e-6 || $step < -1e-6 || $step > 8 + 1e-6} {
+            continue
+        }
+        if {abs($level + 5) < 1e-6 && abs($fout - 28e9) < 1e3} {
+            set function [dict get $row gain_db]
+        }
+        if {abs($level + 10) > 1e-6 && abs($level + 5) > 1e-6 && abs($level) > 1e-6} {
+            continue
+        }
+        set gain [expr {min($gain, [dict get $row gain_db])}]
+        set suppression [expr {min($suppression, [dict get $row suppression_db])}]
+        dict lappend outputs [format %.0f $fout] [expr {20*log10([dict get $row a3])}]
+        dict lappend codes [format %.0f $fout] [dict get $row code]
+    }
+    dict for {fout levels} $outputs {
+        if {[llength $levels] != 3} {
+            error "$corner: $fout Hz has [llength $levels] of the three levels"
+        }
+        if {[llength [lsort -unique [dict get $codes $fout]]] != 1} {
+            error "$corner: the best code at $fout Hz changes with level, so no flatness"
+        }
+        set flatness [expr {max($flatness, [tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels])}]
+    }
+    if {$function eq "" || [dict size $outputs] != 9} {
+        error "$corner: the band map lacks points of the band or function rows"
+    }
+    puts [format "%-6s %12.2f %14.2f %12.2f %16.2f" $corner $gain $suppression $flatness $function]
+}
