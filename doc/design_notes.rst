@@ -964,6 +964,143 @@ assumed, and the lower Q of the re-centred bank both act in that direction,
 and neither has been measured alone. The design is Q. Its worst point is
 5.02 dB at fast, 30 GHz, and all 27 points miss 4 dB, so the row is open.
 
+Real-number model
+-----------------
+
+The model (``model/emmlox_model.sv``) treats each channel as its switched
+pair driving the selected code's tank, with gm2 cancelling part of the
+tank's loss. The tank of a code is a parallel resonance about its own centre
+with the plain tank's R_p and Q_t, and with g = gm2 R it has
+R_eff = R_p / (1 - g) and Q_eff = Q_t / (1 - g). The 3f swing is
+a3 = I3 |Z(3f)|, where I3 is the switched pair's 3f current at the drive
+level, read from a table in dB. gm2 compresses at the swing as
+g = g0 G(k a3) / G(0), where G is the describing function of the degenerated
+pair (four devices per side, the code's gm2 tail), k the base divider ratio
+and g0 the small-signal gm2 R, and a3 is solved as a fixed point by
+bisection. A code with g0 of 1 or more raises ``regen``, and its swing is
+sought above the point where g falls to 1. The fundamental residue is
+a1 = I1 |Z1(f)|, with Z1 the impedance that the fundamental sees with the
+trap in place, so the trap's depth enters through the measured Z1. The
+outputs approach each new value with tau = Q_eff / (pi 3f), in steps of
+tau / 8.
+
+The model bench (``benches/model.tcl``) measures every parameter at its
+corner on the extracted core and bias block, then runs the model in Icarus
+and in Verilator and one whole-core transient at a point that no block run
+used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - plain centre, R_p, Q_t
+     - AC of the core with a test current across the I tank, qe_en low; the
+       centre is where the admittance turns capacitive, Q_t comes from the
+       slope of the susceptance
+   * - g0, centre with gm2
+     - the same AC with qe_en high, g0 = 1 - G_on / G_off at the plain
+       centre, as in the regen bench
+   * - k
+     - the gm2 base swing over the tank swing in the same run
+   * - Z1(f)
+     - AC from 7.9 to 10.8 GHz with the trap in place, every code
+   * - I1 and I3 with their phases
+     - 0.75 ns transients of the core with the tank nodes held at vcc and
+       qe_en low, -12 to +2 dBm at 9.33 GHz, 1 ps step (no tank rings, so
+       Gear-2's loss does not enter), last three periods
+   * - gm2 tail and r_e
+     - DC of he_bias for each code with the sinks at 0.25 V, and the gm of
+       one npn13G2 at an eighth of that tail
+
+In ``make model-maps`` (``signoff sim`` of the model bench at the three
+corners, on the extracted netlists), the model read 1.04, 1.10 and 0.70 dB
+below the transistors at tt, slow and fast at the check point (27.3 GHz,
+-7 dBm, codes 3, 2 and 4), against the 1.5 dB of model_agreement. The whole-
+core run on the nearest code reads 0.215, 0.201 and 0.217 V where the model
+gives 0.191, 0.177 and 0.200 V. The real gm2 pair compresses about half as
+much as the describing function with a constant tail says; the tail node's
+capacitance, which lets the tail current swing at 2 times 3f, is the likely
+cause and was not measured. Icarus and Verilator wrote identical tables.
+The bench took 80 s of CPU at slow, of which the tank AC took 16 s, the
+held-tank transients 23 s, the whole-core run 24 s and Icarus 4 s.
+
+The model's spread of best-code gain over 26 to 30 GHz, gain_ripple_stretch,
+is 2.59, 2.66 and 2.32 dB, worst at -10 dBm, against the 2 dB stretch goal.
+The model holds each code's small-signal centre at every level, so between
+codes it reads low. At 28 GHz and -5 dBm its best code gives 8.00, 7.39 and
+8.12 dB, where the function bench on the transistors gives 11.64, 11.48 and
+11.70 dB (printed by ``doc/figures/model_plot.tcl`` from the same runs).
+Under drive the gm1 pair's collector capacitance falls and the tank's centre
+rises, which the model does not hold, so its check point near a code's
+centre agrees far better than a point between codes.
+
+Three planted faults were tried before the one that the sign-off carries.
+Ten times the gm2 leg current pushed the check codes past oscillation (g0
+1.036 at tt, 1.089 at fast), but the core locked to the injected 3f and the
+model, which flags regen and finds the locked swing, still agreed within
+0.15 and 0.60 dB. Ten times the band1 leg moved error_db by 0.24 dB, and a
+vb1 reference resistor of 28.2 um instead of 18.2 um gave 1.09 dB, so
+neither would be caught. The planted fault gm2_gate_q feeds the Q channel's gm2
+gate filter from the gm1 master, in the schematic and the layout script
+alike. The Q channel's gm2 tail then carries 2.55 mA on every code, and the
+model, built from the I channel's runs, misses the Q output by 2.97, 3.18
+and 2.06 dB at tt, slow and fast.
+
+Control logic
+-------------
+
+emmlox_ctrl (``rtl/emmlox_ctrl.sv``) is a 5-bit shift register and a 5-bit
+output register, both reset asynchronously to the reset word 00100. The
+shift register is reset too, so that a load straight after reset keeps the
+reset state. The user guide, ``doc/control.rst``, gives the word and its
+timing.
+
+The constraints take SPI mode 0: sdi, sle and the release of rst_n change
+1 to 5 ns after the falling edge of sclk, so the release is timed for
+recovery and removal, and the outputs carry a 15 ns output delay, so that
+they settle within 5 ns of the load edge. A 0.2 ns clock uncertainty made
+the flow add 14 hold buffers to a 10-register block and was dropped. At a
+core utilisation of 25 % the stock power grid stopped with PDN-0185 (its
+TopMetal1 stripes need a core about 55 um wide), so the floorplan uses 20 %.
+In ``make ctrl-flow`` the block has 38 cells with 10 flip-flops on a die
+95.2 um square. The worst setup slack was 3.99 ns (slow corner, band[2] to
+its output), the worst hold slack 0.18 ns (fast corner, inside the shift
+register), the router left no violation, and the flow took 78 s of user and
+20 s of system CPU. ``make ctrl-bench`` gave 0 failures and 0 unknown
+outputs with the model and ``model/params_tt.txt``; with the planted fault
+ctrl_load_edge applied to a copy, the load bench counted 84 failures.
+
+Known limits
+------------
+
+No row of the specification judges these, and each is stated in the
+datasheet as well.
+
+V_BC of the input pair
+   The input pair's largest base-collector voltage at 0 dBm reaches 0.47 V
+   at slow, 28 GHz (band bench) and 0.45 V at the ss_bcs_cold crossing, over
+   the 0.4 V budget of the design.
+
+Resistance of the drawn core
+   The drawn core is signed off with capacitance only. The switch-node
+   tracks (0.3 um Metal3, about 170 um a half) add an estimated tens of ohms
+   in series with a closed bank branch, and the bank switches and tail sinks
+   have diffusion contacts over only 30 % of each finger. A trial with
+   ``parasitics = "rc"`` gave an AC run with no tank peak and warnings of
+   excess voltage on the rppd, which was not investigated.
+
+Bias interface
+   The lean he_bias draws about 6.5 uA from the en pin, holds iptat near
+   0.79 V, and takes about 1 us to power down because the gates of its
+   sinks have no pull-downs. No bench judges these.
+
+gm1 tail capacitance
+   The gm1 tail node extracts at 68 fF against the 20 fF first assumed. A
+   third of it is the sink's own strips and gate strap, and one of the two
+   Metal4 links that join its halves may go. Its effect on flatness is not
+   measured.
+
 Design failures of the extracted core
 -------------------------------------
 
