@@ -283,7 +283,14 @@ run.
   ``.ci/run`` made on a clean clone of commit f1cc3c0. It runs the extracted
   core and bias block, with 16 mismatch samples per corner for the phase
   row.
-- The model bench comes with the real-number model.
+- The model column and the model rows come from ``make model-maps``, which
+  runs the model bench (``signoff sim`` of ``signoff/emmlox.toml``) at the
+  three corners on the same extracted netlists, and from the model's band
+  map of the same runs as ``doc/figures/model_plot.tcl`` reads it. Each cell
+  gives tt, slow and fast in that order.
+- The logic rows come from ``make ctrl-bench`` and ``make ctrl-flow`` on the
+  same design. They have no analog corners: the flow times the slow and
+  fast library corners in one run, and the figure is the worse of the two.
 
 Each figure is the worst over the points of its row at that corner. A row
 that the specification sets at tt alone has no slow or fast figure. The
@@ -317,7 +324,7 @@ specification sets no typical values, so the Typ column is empty.
      - 11.64
      -
      -
-     - —
+     - 8.00
      - met
    * - function: the same at every corner
      - 3
@@ -330,7 +337,7 @@ specification sets no typical values, so the Typ column is empty.
      - 11.64
      - 11.48
      - 11.70
-     - —
+     - 8.00 / 7.39 / 8.12
      - met
    * - power: both channels, hungriest code, input applied
      -
@@ -343,7 +350,7 @@ specification sets no typical values, so the Typ column is empty.
      - 20.71
      -
      -
-     - —
+     - not modelled
      - met
    * - phase_error: I/Q phase error at 3f, 16 mismatch samples per corner
      -
@@ -356,7 +363,7 @@ specification sets no typical values, so the Typ column is empty.
      - 4.65
      - 5.64
      - 4.15
-     - —
+     - not modelled
      - missed, 12 of 48 samples over
    * - gain_3f: 3f gain, 26 to 30 GHz, -10 to 0 dBm, chosen code
      - 3
@@ -369,7 +376,7 @@ specification sets no typical values, so the Typ column is empty.
      - 4.05
      - 2.97
      - 4.71
-     - —
+     - 4.51 / 3.40 / 5.15
      - missed at slow, 29.5 GHz
    * - suppression: 3f over fundamental at the output, same points
      - 25
@@ -382,7 +389,7 @@ specification sets no typical values, so the Typ column is empty.
      - 34.06
      - 30.11
      - 35.57
-     - —
+     - 34.85 / 31.73 / 36.05
      - met
    * - suppression_stretch (stretch)
      - 32
@@ -395,7 +402,7 @@ specification sets no typical values, so the Typ column is empty.
      - 34.06
      - 30.11
      - 35.57
-     - —
+     - 34.85 / 31.73 / 36.05
      - missed at slow (stretch)
    * - flatness: spread of the 3f output over -10 to 0 dBm, 26 to 30 GHz
      -
@@ -408,7 +415,7 @@ specification sets no typical values, so the Typ column is empty.
      - 4.84
      - 4.60
      - 5.02
-     - —
+     - 4.42 / 4.27 / 4.48
      - missed, 27 of 27 points over
    * - ringdown: input removed until the output stays below 1 mV, every code
      -
@@ -421,7 +428,7 @@ specification sets no typical values, so the Typ column is empty.
      - 1.72
      - 1.65
      - 1.82
-     - —
+     - not modelled
      - met
    * - stability: small-signal gm2 R at the tank peak, every code
      -
@@ -434,7 +441,7 @@ specification sets no typical values, so the Typ column is empty.
      - 0.58
      - 0.58
      - 0.60
-     - —
+     - not modelled
      - met
    * - bias_stability: worst phase margin of the bias loops
      - 45
@@ -447,7 +454,7 @@ specification sets no typical values, so the Typ column is empty.
      - 70.7
      - 74.2
      - 69.1
-     - —
+     - not modelled
      - met
    * - startup: bias from zero supply until both gm1 tails are within 5 %
      -
@@ -460,99 +467,99 @@ specification sets no typical values, so the Typ column is empty.
      - 75
      - 87
      - 67
-     - —
+     - not modelled
      - met
    * - model_agreement: model 3f amplitude against the transistors
      -
      -
      - 1.5
      - dB
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
+     -
+     -
+     -
+     -
+     -
+     -
+     - 1.04 / 1.10 / 0.70
+     - met (make model-maps)
    * - gain_ripple_stretch (stretch): model band map, spread of the best-code gain
      -
      -
      - 2
      - dB
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.59 / 2.66 / 2.32
+     - missed (stretch, make model-maps)
    * - logic_bench: failures of the control logic's self-checking bench
      -
      -
      - 0
      -
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
+     -
+     -
+     -
+     -
+     -
+     -
+     - not modelled
+     - 0, met (make ctrl-bench)
    * - logic_reset: X or Z outputs after reset
      -
      -
      - 0
      -
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
+     -
+     -
+     -
+     -
+     -
+     -
+     - not modelled
+     - 0, met (make ctrl-bench)
    * - logic_setup: worst setup slack, slow and fast, 5 % derate, 50 MHz sclk
      - 0
      -
      -
      - ns
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
+     -
+     -
+     -
+     -
+     -
+     -
+     - not modelled
+     - 3.99, met (make ctrl-flow, slow corner)
    * - logic_hold: worst hold slack, slow and fast, 5 % derate
      - 0
      -
      -
      - ns
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
+     -
+     -
+     -
+     -
+     -
+     -
+     - not modelled
+     - 0.18, met (make ctrl-flow, fast corner)
    * - logic_route: violations left by the router
      -
      -
      - 0
      -
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
-     - —
+     -
+     -
+     -
+     -
+     -
+     -
+     - not modelled
+     - 0, met (make ctrl-flow)
    * - gm1_tail: gm1 tail current of each channel (the project's own row)
      - 5
      -
@@ -564,13 +571,16 @@ specification sets no typical values, so the Typ column is empty.
      - 5.82
      - 5.49
      - 6.10
-     - —
+     - not modelled
      - met
 
-The rows model_agreement, gain_ripple_stretch, logic_bench, logic_reset,
-logic_setup, logic_hold and logic_route, and the whole model column, come
-from the model and control-logic benches (model, ctrl_bench and ctrl_flow)
-that are added with the model. They are not filled in this draft.
+The model column holds the model's own figures at the points of each row,
+on the model's best code (its band map steps 0.25 GHz and 2.5 dB). Rows
+that the model does not cover (power, phase, ring-down, stability and the
+bias rows) read "not modelled". The model reads low between codes, because
+it holds each code's small-signal centre at every drive level, so its gain
+at 28 GHz is well under the function bench's. The design notes give the
+comparison.
 
 The drawn core has its own sign-off, ``signoff/emmlox_core.toml``, which ran
 in the same CI run of f1cc3c0 and ended SIGNOFF PASS. Its rows are the
@@ -613,9 +623,8 @@ project's own.
 Rows not met
 ------------
 
-Three rows of the specification miss on the extracted core, and one stretch
-row misses. The five logic rows and the two model rows are not measured in
-this draft. The figures are from the signoff run on the extracted core,
+Three rows of the specification miss on the extracted core, and two
+stretch rows miss. The model and logic rows are met. The figures are from the signoff run on the extracted core,
 clean-clone CI of f1cc3c0, unless the table names another run.
 
 .. list-table::
@@ -650,7 +659,10 @@ clean-clone CI of f1cc3c0, unless the table names another run.
      - 34.06 dB at tt and 35.57 dB at fast, worst points. The suppression
        row itself (25 dB) is met everywhere.
 
-The model's stretch row gain_ripple_stretch has no figure in this draft.
+The stretch row gain_ripple_stretch misses on the model: its spread of
+best-code gain over 26 to 30 GHz is 2.59, 2.66 and 2.32 dB at tt, slow and
+fast (make model-maps), worst at -10 dBm, against the 2 dB goal. The gain
+falls between codes, where the spacing of the codes against Q_eff sets it.
 
 Between the named corners, ``make crossings`` found two more misses on the
 extracted core. At slow process, 1.14 V and 85 C with wcs passives, the gain
@@ -699,6 +711,18 @@ from another run, give its folder, for example
    at 0 dBm at the code's centre, with the input removed at 0 ns. The
    envelope is the larger of the I and Q outputs in each 50 ps. Extracted
    layout, signoff run of the clean-clone CI of f1cc3c0.
+
+.. figure:: figures/model_band.png
+
+   The model's band map: 3f gain and suppression against output frequency
+   on the model's best code, at the worst of -10, -5 and 0 dBm, at tt, slow
+   and fast. Real-number model with the parameters of the model bench's
+   block runs on the extracted core (make model-maps).
+
+.. figure:: figures/model_amplitude.png
+
+   The model's amplitude map: 3f output against input level at 26, 28 and
+   30 GHz on the model's best code at each corner, from the same runs.
 
 .. figure:: figures/layout.png
 
@@ -812,8 +836,10 @@ Control word
 ------------
 
 emmlox_ctrl is a serial register that drives band[2:0], en and qe_en of the
-core. It is being added with the model, and its rows have no figures in
-this draft.
+core. Its user guide, ``doc/control.rst``, gives the timing and the
+testbenches. On its own flow it is 38 cells with 10 flip-flops on a die
+95.2 um square, with 3.99 ns of setup and 0.18 ns of hold slack at 50 MHz
+(``make ctrl-flow``).
 
 .. list-table::
    :header-rows: 1
@@ -861,3 +887,25 @@ disturb the core.
 
 For example, to run code 2 with Q enhancement on, shift 1, 1, 0, 1, 0 with
 sle low, then give one rising edge of sclk with sle high.
+
+Known limits
+------------
+
+No row of the specification judges the following, and the design notes
+give the runs behind them.
+
+- The input pair's largest base-collector voltage at 0 dBm reaches 0.47 V
+  at slow, 28 GHz on the extracted core (band bench) and 0.45 V at the
+  crossing of slow process with bcs passives at -40 C, over the 0.4 V
+  budget of the design.
+- The drawn core is signed off with its capacitance only. The resistance of
+  the switch-node tracks and of the partly contacted switch and sink fingers
+  is not in the extracted netlist, and a trial with resistance extracted
+  gave an AC run with no tank peak, which was not investigated.
+- The en pin sinks about 6.5 uA, iptat sits near 0.79 V, and power-down
+  takes about 1 us (see power-down above).
+- The gm1 tail node extracts at 68 fF, against the 20 fF first assumed,
+  and its effect on flatness is not measured.
+- The real-number model holds each code's small-signal centre at every
+  drive level, so between codes it reads several dB below the transistors
+  (see the results).
