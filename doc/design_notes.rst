@@ -33,7 +33,7 @@ Band coverage
 Suppression
    At the output the fundamental current of a switched pair is three times
    its 3f current. The trap shorts the fundamental: with N the trap's depth,
-   20 log(|Z_tank(f)| / |Z_tank || Z_trap(f)|), the suppression is
+   ``20 log(|Z_tank(f)| / |Z_tank || Z_trap(f)|)``, the suppression is
    20 log(0.89 Q_eff) - 10 log(1 + (0.035 Q_eff)^2) + N at a between-code
    point. N must hold over 8.67 to 10 GHz at both cap corners, because the
    trap's series resonance moves with the MIM corner.
@@ -972,14 +972,14 @@ pair driving the selected code's tank, with gm2 cancelling part of the
 tank's loss. The tank of a code is a parallel resonance about its own centre
 with the plain tank's R_p and Q_t, and with g = gm2 R it has
 R_eff = R_p / (1 - g) and Q_eff = Q_t / (1 - g). The 3f swing is
-a3 = I3 |Z(3f)|, where I3 is the switched pair's 3f current at the drive
+``a3 = I3 |Z(3f)|``, where I3 is the switched pair's 3f current at the drive
 level, read from a table in dB. gm2 compresses at the swing as
 g = g0 G(k a3) / G(0), where G is the describing function of the degenerated
 pair (four devices per side, the code's gm2 tail), k the base divider ratio
 and g0 the small-signal gm2 R, and a3 is solved as a fixed point by
 bisection. A code with g0 of 1 or more raises ``regen``, and its swing is
 sought above the point where g falls to 1. The fundamental residue is
-a1 = I1 |Z1(f)|, with Z1 the impedance that the fundamental sees with the
+``a1 = I1 |Z1(f)|``, with Z1 the impedance that the fundamental sees with the
 trap in place, so the trap's depth enters through the measured Z1. The
 outputs approach each new value with tau = Q_eff / (pi 3f), in steps of
 tau / 8.
