@@ -145,16 +145,21 @@ foreach cell $cells {
 }
 
 # Copy the bench elements and point the decks at them
-foreach part {lib core_tb} {
+set parts {lib core_pins core_tb}
+proc point_at_copies {text name parts} {
+    foreach part $parts {
+        set text [string map [list "\$ROOT/benches/$part.spice" "\$ROOT/build/study/$name/$part.spice"] $text]
+    }
+    return $text
+}
+foreach part $parts {
     set text [read_text [file join $root benches $part.spice]]
-    write_text [file join $folder $part.spice] [apply_edits $name $part.spice $text $edits]
+    set text [point_at_copies [apply_edits $name $part.spice $text $edits] $name $parts]
+    write_text [file join $folder $part.spice] $text
 }
 foreach deck $decks {
     set text [read_text [file join $root benches $deck.spice]]
-    foreach part {lib core_tb} {
-        set text [string map [list "\$ROOT/benches/$part.spice" "\$ROOT/build/study/$name/$part.spice"] $text]
-    }
-    write_text [file join $folder $deck.spice] $text
+    write_text [file join $folder $deck.spice] [point_at_copies $text $name $parts]
 }
 
 # Write the configuration
