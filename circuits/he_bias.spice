@@ -49,7 +49,7 @@ Xptat_diode ptat_rail ptat_rail vcc vcc sg13_lv_pmos w={5*w_unit} l={l_unit} ng=
 * The 70 kohm load hangs from en, so en low holds the collector low and the
 * loop off, and en high lets the collector rise from zero. A load from vcc
 * would start the gain device at full drive and the tails near twice their
-* current for tens of ns. It takes about 10 uA from the en pin.
+* current for tens of ns. It takes about 6.5 uA from the en pin.
 Xflat_load en flat_collector gnd rppd w=0.5u l=134u
 Xflat_q flat_collector flat_base gnd gnd npn13G2 Nx=1
 * 1 kohm break point for the loop-gain probe

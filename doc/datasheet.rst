@@ -65,7 +65,7 @@ Ports
    * - iptat
      - input
      - PTAT reference current into the core, 50 uA at 27 C. The pin sits
-       near 0.79 V.
+       near 0.8 V.
    * - vcc, gnd
      - supply
      - 1.14 to 1.26 V. gnd is also the substrate.
@@ -734,18 +734,31 @@ Power-down (en = 0)
 
 With en low, he_bias cuts its PTAT rail and pulls its flat rail to vcc,
 which turns off the gm1 and gm2 tails of both channels. The gates of the
-tail sinks have no pull-down devices, so the core takes about 1 us to power
-down. The iptat input stays a diode load with en low, so the reference
-current keeps flowing until you turn it off at its source. While en is
-high, the en pin sinks about 6.5 uA, and iptat sits near 0.79 V. These
-three figures come from the development of the bias block. No recorded run
-of the present design holds them, and no testbench judges them.
+tail sinks have no pull-down devices, so the tails die away slowly: 450 ns
+after en falls, the bias block and its four tails still draw 141 uA. The
+iptat input stays a diode load with en low, so the reference current keeps
+flowing until you turn it off at its source.
 
-The supply current with en low was not measured on the present design. No
-sign-off bench runs with en low, and ``make bias-dc``, which prints it for
-he_bias alone at tt (``off_ua``), has no recorded run of the present bias
-block. Note that emmlox_ctrl comes out of reset with en low, so the core
-stays powered down until you load a word with en set.
+``make bias-dc`` runs he_bias alone on its schematic at tt, with the tail
+sinks held at their drain levels. On the present design it gave the
+following. No sign-off bench runs with en low, and no row judges these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - en pin current, en high
+     - 6.5 uA
+   * - supply current with en low, bias block and tails, 27 C
+     - 0.18 uA
+   * - the same at -40 C and 85 C
+     - 0.03 uA, 1.89 uA
+   * - bias block and tails, 450 ns after en falls (transient)
+     - 141 uA
+
+Note that emmlox_ctrl comes out of reset with en low, so the core stays
+powered down until you load a word with en set.
 
 Q enhancement off (qe_en = 0)
 -----------------------------
@@ -902,8 +915,8 @@ give the runs behind them.
   the switch-node tracks and of the partly contacted switch and sink fingers
   is not in the extracted netlist, and a trial with resistance extracted
   gave an AC run with no tank peak, which was not investigated.
-- The en pin sinks about 6.5 uA, iptat sits near 0.79 V, and power-down
-  takes about 1 us (see power-down above).
+- The en pin sinks about 6.5 uA, and power-down is slow, because the sink
+  gates have no pull-downs (see power-down above).
 - The gm1 tail node extracts at 68 fF, against the 20 fF first assumed,
   and its effect on flatness is not measured.
 - The real-number model holds each code's small-signal centre at every

@@ -1091,9 +1091,11 @@ Resistance of the drawn core
    excess voltage on the rppd, which was not investigated.
 
 Bias interface
-   The lean he_bias draws about 6.5 uA from the en pin, holds iptat near
-   0.79 V, and takes about 1 us to power down because the gates of its
-   sinks have no pull-downs. No bench judges these.
+   The lean he_bias draws 6.5 uA from the en pin and holds iptat at
+   0.80 V (he_bias alone on its schematic at tt, ``make bias-dc`` with
+   v(iptat) printed). Its power-down is slow because the gates of its sinks
+   have no pull-downs: 450 ns after en falls the block and its four tails
+   still draw 141 uA in the same bench. No sign-off bench judges these.
 
 gm1 tail capacitance
    The gm1 tail node extracts at 68 fF against the 20 fF first assumed. A

@@ -161,7 +161,7 @@ Each configuration carries deliberate slips, four in all, that its fault check a
 | band0, band1, band2 | input | bank code, CMOS, shared by I and Q; code 0 is the highest frequency |
 | en | input | 1 enables all bias; 0 powers the core down within about 1 us; the pin sinks about 6.5 uA when high |
 | qe_en | input | 1 enables gm2; 0 leaves the plain tank |
-| iptat | input | PTAT reference current into the core, 50 uA at 27 C; the pin sits near 0.79 V |
+| iptat | input | PTAT reference current into the core, 50 uA at 27 C; the pin sits near 0.8 V |
 | vcc, gnd | supply | 1.14 to 1.26 V; gnd is also the substrate |
 
 ## Benches
