@@ -57,8 +57,8 @@ Ports
      - Bank code, CMOS, shared by I and Q. Code 0 is the highest frequency.
    * - en
      - input
-     - 1 enables all bias, 0 powers the core down within about 1 us. The
-       pin sinks about 6.5 uA when high.
+     - 1 enables all bias, 0 powers the core down, slowly (see
+       power-down). The pin sinks about 6.5 uA when high.
    * - qe_en
      - input
      - 1 enables gm2 (Q enhancement), 0 leaves the plain tank.

@@ -31,7 +31,7 @@ The extracted figures below were made by the `signoff run` of `.ci/run` on a cle
 | gain_3f, worst of 26 to 30 GHz and -10 to 0 dBm | at least 3 dB | 4.12 | 4.39 | 5.98 | 4.05 | 2.97 | 4.71 | missed at slow, 29.5 GHz |
 | suppression, worst of the same | at least 25 dB | 33.72 | 32.68 | 37.18 | 34.06 | 30.11 | 35.57 | met |
 | flatness, worst of 26 to 30 GHz | at most 4 dB | 4.68 | 5.42 | 4.67 | 4.84 | 4.60 | 5.02 | missed, 27 of 27 over |
-| ringdown, worst code | at most 5 ns | 1.77 | 1.71 | 1.89 | 1.72 | 1.66 | 1.82 | met |
+| ringdown, worst code | at most 5 ns | 1.77 | 1.71 | 1.89 | 1.72 | 1.65 | 1.82 | met |
 | stability, small-signal gm2 R, worst code | at most 1 | 0.57 | 0.56 | 0.60 | 0.58 | 0.58 | 0.60 | met |
 | bias_stability, worst loop's phase margin | at least 45 deg | 81.6 | 85.5 | 74.1 | 70.7 | 74.2 | 69.1 | met |
 | startup, both gm1 tails within 5 % | at most 1000 ns | 79 | 89 | 74 | 75 | 87 | 67 | met |
@@ -159,7 +159,7 @@ Each configuration carries deliberate slips, four in all, that its fault check a
 | outi_p, outi_n, outq_p, outq_n | output | tank nodes at DC level vcc; each pair takes a centre-tapped inductor to vcc and a mixer LO port |
 | trapi_p, trapi_n, trapq_p, trapq_n | analog | trap nodes; each pair takes a centre-tapped trap inductor to vcc |
 | band0, band1, band2 | input | bank code, CMOS, shared by I and Q; code 0 is the highest frequency |
-| en | input | 1 enables all bias; 0 powers the core down within about 1 us; the pin sinks about 6.5 uA when high |
+| en | input | 1 enables all bias; 0 powers the core down, slowly, because the sink gates have no pull-downs; the pin sinks about 6.5 uA when high |
 | qe_en | input | 1 enables gm2; 0 leaves the plain tank |
 | iptat | input | PTAT reference current into the core, 50 uA at 27 C; the pin sits near 0.8 V |
 | vcc, gnd | supply | 1.14 to 1.26 V; gnd is also the substrate |
