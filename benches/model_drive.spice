@@ -2,8 +2,8 @@ Emmlox model block runs: switched pair currents against drive, tank nodes held a
 .include @HEADER@
 .include @CELLS@
 .include @ROOT@/benches/lib.spice
-.include @ROOT@/benches/model_core.spice
-.param fdrive=9.33333333e9 code=3 p1=-5
+.include @ROOT@/benches/core_pins.spice
+.param fdrive=9.33333333e9 code=3 p1=-5 toff=1 acmag=0 enable=1 qe=1 trap=1 trapq3f=40
 
 * tank nodes held at vcc through meters, traps tied to vcc
 Vhold_ip outi_p vtank 0

@@ -2,9 +2,9 @@ Emmlox model bench: the whole core at one check point
 .include @HEADER@
 .include @CELLS@
 .include @ROOT@/benches/lib.spice
-.include @ROOT@/benches/model_core.spice
-.include @ROOT@/benches/model_loads.spice
-.param fdrive={@FOUT@/3} code=@CODE@ p1=@LEVEL@
+.include @ROOT@/benches/core_pins.spice
+.include @ROOT@/benches/core_loads.spice
+.param fdrive={@FOUT@/3} code=@CODE@ p1=@LEVEL@ toff=1 acmag=0 enable=1 qe=1 trap=1 trapq3f=40
 
 .save v(in_i) v(in_q) v(out_i) v(out_q)
 

@@ -2,9 +2,9 @@ Emmlox model block runs: tank of every code, gm2 R and the impedance at the fund
 .include @HEADER@
 .include @CELLS@
 .include @ROOT@/benches/lib.spice
-.include @ROOT@/benches/model_core.spice
-.include @ROOT@/benches/model_loads.spice
-.param fdrive=9.33333333e9 code=0 p1=-5
+.include @ROOT@/benches/core_pins.spice
+.include @ROOT@/benches/core_loads.spice
+.param fdrive=9.33333333e9 code=0 p1=-5 toff=1 acmag=0 enable=1 qe=1 trap=1 trapq3f=40
 
 * test current into outi_p and out of outi_n
 Itest outi_n outi_p dc 0 ac 1

@@ -145,7 +145,7 @@ foreach cell $cells {
 }
 
 # Copy the bench elements and point the decks at them
-set parts {lib core_pins core_tb}
+set parts {lib core_pins core_loads core_tb}
 proc point_at_copies {text name parts} {
     foreach part $parts {
         set text [string map [list "\$ROOT/benches/$part.spice" "\$ROOT/build/study/$name/$part.spice"] $text]
