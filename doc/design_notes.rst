@@ -1035,6 +1035,24 @@ Under drive the gm1 pair's collector capacitance falls and the tank's centre
 rises, which the model does not hold, so its check point near a code's
 centre agrees far better than a point between codes.
 
+One attempt to close the gap between codes was run and dropped. A 10 mV
+differential probe at 10/3 of the drive frequency (31.1 GHz) on the sources
+that hold the I tank at vcc read the gm1 pair's effective collector
+capacitance against drive, with 9.36 pF per side of negative capacitance
+across the probe to cancel the trap's, so that the 1 ps step's integration
+error (about 4 fF) did not swamp the reading. At tt the capacitance falls
+by 4.5 to 6.6 fF from rest over -12 to +2 dBm (5.3 fF at slow, 4.4 fF at
+fast, at -5 dBm), which against the 684 fF of the code's tank
+(C = Q_t / (w0 R_p), checked by adding 5 fF in an AC run) raises the centre
+by only 0.35 %. With the term omega_c = omega_0 / sqrt(1 + dC / C) in the
+model, error_db went from 1.04, 1.10, 0.70 dB to 1.28, 1.39, 0.97 dB, the
+band ripple from 2.59, 2.66, 2.32 dB to 3.07, 3.09, 2.11 dB, and the 28 GHz
+gain moved by at most 0.35 dB, so the gap is in height, not in a misplaced
+centre. The same probe read a drop of the pair's output conductance under
+drive of 0.45 to 0.6 mS at tt, against a net tank conductance of about
+5.2 mS with gm2 on, which would raise R_eff by about 10 % and fits a model
+that reads low at both points. That lead is not built.
+
 Three planted faults were tried before the one that the sign-off carries.
 Ten times the gm2 leg current pushed the check codes past oscillation (g0
 1.036 at tt, 1.089 at fast), but the core locked to the injected 3f and the
