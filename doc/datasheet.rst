@@ -272,8 +272,8 @@ extracted bias block, same run).
 Results
 -------
 
-Three runs make the figures below, and each column of the table names its
-run.
+The figures below come from the following runs, and each column of the
+table names its run.
 
 - ``make schematic`` runs every bench at the three corners on the schematic
   with estimated wire loads, without mismatch samples
@@ -282,7 +282,11 @@ run.
 - CI f1cc3c0 is the ``signoff run`` of ``signoff/emmlox.toml`` that
   ``.ci/run`` made on a clean clone of commit f1cc3c0. It runs the extracted
   core and bias block, with 16 mismatch samples per corner for the phase
-  row.
+  row. The circuits and the layout have not changed since. The function and
+  band transients have since been cut from 2.5 to 2.2 ns, read over 6
+  periods instead of 9, which moves their figures by at most 0.006 dB of
+  gain, 0.03 dB of suppression and 0.009 deg of phase on the recorded
+  waveforms (design notes, CPU time).
 - The model column and the model rows come from ``make model-maps``, which
   runs the model bench (``signoff sim`` of ``signoff/emmlox.toml``) at the
   three corners on the same extracted netlists, and from the model's band

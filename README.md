@@ -20,7 +20,7 @@ Every block is transistors on the kit's models. The core is drawn by a Magic scr
 
 ## Results
 
-The extracted figures below were made by the `signoff run` of `.ci/run` on a clean clone of the committed design, on the extracted core and bias block (`make pex`), at the corners tt (1.2 V, 27 C), slow (ss, wcs, 1.14 V, -40 C) and fast (ff, bcs, 1.26 V, 85 C). The schematic figures come from `make schematic`: the same benches on the schematic with estimated wire loads, without mismatch samples. The limits are the specification's.
+The extracted figures below were made by the `signoff run` of `.ci/run` on a clean clone of commit f1cc3c0, whose circuits and layout are those of the present design, on the extracted core and bias block (`make pex`), at the corners tt (1.2 V, 27 C), slow (ss, wcs, 1.14 V, -40 C) and fast (ff, bcs, 1.26 V, 85 C). The schematic figures come from `make schematic`: the same benches on the schematic with estimated wire loads, without mismatch samples. Since then the function and band transients were cut from 2.5 to 2.2 ns, read over 6 periods instead of 9, which moved their figures by at most 0.006 dB of gain, 0.03 dB of suppression and 0.009 deg of phase on the recorded waveforms (design notes, CPU time). The limits are the specification's.
 
 | row | limit | schematic tt | schematic slow | schematic fast | extracted tt | extracted slow | extracted fast | status (extracted) |
 |---|---|---|---|---|---|---|---|---|
