@@ -1474,6 +1474,14 @@ The lean bias block cut a 0.6 ns transient of the whole core from 7.3 s to
 2.8 s of CPU earlier, and the power transient stops at 1.5 ns and runs on the
 nominal run alone.
 
+With these cuts, and with the model bench, the control logic's two benches,
+its flow and two more planted faults added, the whole ``.ci/run`` on a
+clean clone of commit bef4ad6 took 26.3 minutes and 175.5 CPU-minutes
+(174.0 user and 1.5 system), measured by ``time`` around it with the
+machine otherwise idle. The spec check ran for 1323 s and the faults for
+127 s. The earlier spread of 16 CPU-minutes between runs of one design
+means that a run on a busier machine can still reach the budget.
+
 KLU as the solver gave the same figures on single runs and saved about 10 %,
 but 5 of the 48 mismatch samples then failed their transient operating point
 ('timestep too small') at fast, so the benches keep the default solver.

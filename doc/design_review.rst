@@ -275,8 +275,10 @@ bias block in the sign-off run that ``doc/design_notes.rst`` names.
      - moderate
      - The bias block went from 114 to 31 MOS devices (the four tail sinks
        now sit in the channels). The function and band transients step at
-       0.5 ps and run 2.5 ns, and the extracted core is simulated with each
-       multi-finger MOS as one device.
-     - Each bench's CPU time in the design notes and the README. A whole
-       ``.ci/run`` took 164 and 180 CPU-minutes in two clean-clone runs, at the
-       edge of the 180 CPU-minute budget, which is listed.
+       0.5 ps and run 2.2 ns, the ring-down record ends 3.1 ns after removal
+       once the output has died out, and the extracted core is simulated
+       with each multi-finger MOS as one device.
+     - Each bench's CPU time in the design notes and the README. The whole
+       ``.ci/run`` with the model, the control logic's flow and four faults
+       took 175.5 CPU-minutes on a clean clone of bef4ad6, within the
+       180 CPU-minute budget.

@@ -80,7 +80,7 @@ You need the IHP SG13G2 PDK, ngspice 45, Tcl 8.6 with tcltest, Magic, KLayout wi
 | `make pex` | extracts the drawn core and bias block with `signoff extract` and writes their simulation netlists, `build/layout/emmlox_core_pex.spice` and `build/layout/he_bias_pex.spice` (`layout/pex_netlist.py`) | 30 seconds |
 | `make layout-plot` | redraws `doc/figures/layout.png` from the built GDS | 10 seconds |
 | `make test` | runs `make unit`, `make signoff` and `make pending`, as CI does | that of `make signoff` |
-| `make signoff` | builds the layout and its simulation netlists, then runs `signoff run` on `signoff/emmlox_core.toml` (DRC, LVS, extraction and the drawn core's rows) and on `signoff/emmlox.toml` (every locked row at every corner on the extracted core, with the mismatch samples) | 23 to 25 minutes on 8 cores, 164 to 180 CPU-minutes |
+| `make signoff` | builds the layout and its simulation netlists, then runs `signoff run` on `signoff/emmlox_core.toml` (DRC, LVS, extraction and the drawn core's rows) and on `signoff/emmlox.toml` (every locked row at every corner on the extracted core, with the mismatch samples, the model, the control logic's benches and flow, and the four planted faults) | 26 minutes on 8 cores, 175 CPU-minutes |
 | `make pending` | prints `signoff/pending` | instant |
 | `make mismatch` | runs the function bench at tt with 16 mismatch samples, on the extracted core | 22 to 36 CPU-minutes (two runs, on a lightly and a heavily loaded machine) |
 | `make schematic` | runs every bench at the three corners without mismatch on the schematic with estimated wire loads (`runs/schematic.toml`), for the schematic column of the results | about 30 minutes on the 8-core machine while other runs shared it |
@@ -136,7 +136,7 @@ Each configuration carries deliberate slips, four in all, that its fault check a
 
 ### Continuous integration
 
-`.ci/run` installs the Debian packages it uses, checks for the tools that come with the machine (ngspice, Magic, KLayout, signoff, Icarus, Verilator, Yosys, OpenROAD and OpenSTA), the PDK, the flow under `$FLOW_HOME` and a Python with the klayout module (`$PYTHON_EXE`), and runs `make test`: the unit tests, the layout build, both sign-off configurations and the pending list. Two runs on clean clones of the same simulations took 23 and 25 minutes on 8 cores and 164 and 180 CPU-minutes, so the sign-off sits at the edge of its 180 CPU-minute budget (listed in `signoff/pending`).
+`.ci/run` installs the Debian packages it uses, checks for the tools that come with the machine (ngspice, Magic, KLayout, signoff, Icarus, Verilator, Yosys, OpenROAD and OpenSTA), the PDK, the flow under `$FLOW_HOME` and a Python with the klayout module (`$PYTHON_EXE`), and runs `make test`: the unit tests, the layout build, both sign-off configurations and the pending list. On a clean clone of commit bef4ad6 (whose later commits change documents only) it took 26.3 minutes on the 8-core machine and 175.5 CPU-minutes (user and system time of `.ci/run`, measured by `time` with the machine otherwise idle), within the 180 CPU-minute budget that lets a 2-core machine finish inside CI's 120 minutes. Earlier clean-clone runs of one design spread by up to 16 CPU-minutes, so that margin is thin.
 
 ## Blocks
 
