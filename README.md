@@ -125,7 +125,7 @@ At each corner it runs the bias bench for he_bias, the regen bench for he_regen,
 
 ### Planted faults
 
-Each configuration carries deliberate slips, four in all, that its fault check applies to a copy of the project, one at a time. The check passes only when the slip turns a passing item into a failing one. The patches are in `tests/cases/faults/`.
+Each configuration carries deliberate slips, four in all (figures from the clean-clone CI of bef4ad6), that its fault check applies to a copy of the project, one at a time. The check passes only when the slip turns a passing item into a failing one. The patches are in `tests/cases/faults/`.
 
 | fault | configuration | the slip | caught by |
 |---|---|---|---|
