@@ -45,7 +45,7 @@ The extracted figures below were made by the `signoff run` of `.ci/run` on a cle
 | logic_hold: worst hold slack, the same | at least 0 ns | | | | 0.18 | | | met (ctrl_flow) |
 | logic_route: violations left by the router | 0 | | | | 0 | | | met (ctrl_flow) |
 
-The model and logic rows come from their own benches run by hand on the same design (`make model-maps`, `make ctrl-bench` and `make ctrl-flow`, see the design notes). The logic rows have no analog corners: the flow times the slow and fast library corners in one run, and its tt column holds the worse of the two.
+The clean-clone CI of bef4ad6, with the shorter transients, read every extracted figure above within 0.01 of the table (for example phase_error 4.66, 5.65 and 4.15 deg, flatness 4.85, 4.61 and 5.02 dB, power 20.70 mW), and the model and logic rows exactly as given. The model and logic rows come from their own benches run by hand on the same design (`make model-maps`, `make ctrl-bench` and `make ctrl-flow`, see the design notes). The logic rows have no analog corners: the flow times the slow and fast library corners in one run, and its tt column holds the worse of the two.
 
 The extracted core's I/Q phase without mismatch is 0.015, 0.018 and 0.028 deg at tt, slow and fast (the nominal runs of the function bench, worst of its three phase points), against the 0.3 deg that the mirror-symmetric wiring was meant to hold. The gain row misses at one point only: at slow, 29.5 GHz both candidate codes miss flatness, and the band bench keeps code 0, whose flatness misses by less, at 2.97 dB of gain; code 1 gives 9.45 dB there.
 
