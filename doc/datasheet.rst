@@ -290,7 +290,7 @@ table names its run.
 - The model column and the model rows come from ``make model-maps``, which
   runs the model bench (``signoff sim`` of ``signoff/emmlox.toml``) at the
   three corners on the same extracted netlists, and from the model's band
-  map of the same runs as ``doc/figures/model_plot.tcl`` reads it. Each cell
+  map of the same runs as ``tools/model_plot.tcl`` reads it. Each cell
   gives tt, slow and fast in that order.
 - The logic rows come from ``make ctrl-bench`` and ``make ctrl-flow`` on the
   same design. They have no analog corners: the flow times the slow and

@@ -1030,7 +1030,7 @@ is 2.59, 2.66 and 2.32 dB, worst at -10 dBm, against the 2 dB stretch goal.
 The model holds each code's small-signal centre at every level, so between
 codes it reads low. At 28 GHz and -5 dBm its best code gives 8.00, 7.39 and
 8.12 dB, where the function bench on the transistors gives 11.64, 11.48 and
-11.70 dB (printed by ``doc/figures/model_plot.tcl`` from the same runs).
+11.70 dB (printed by ``tools/model_plot.tcl`` from the same runs).
 Under drive the gm1 pair's collector capacitance falls and the tank's centre
 rises, which the model does not hold, so its check point near a code's
 centre agrees far better than a point between codes.

@@ -1,12 +1,12 @@
 # Model maps for the datasheet
 
-# Usage: tclsh doc/figures/model_plot.tcl [MODEL_FOLDER]
+# Usage: tclsh tools/model_plot.tcl [MODEL_FOLDER]
 # MODEL_FOLDER holds one folder per corner from the model bench (default: that
 # of signoff sim signoff/emmlox.toml model). Writes doc/figures/model_band.png
 # and doc/figures/model_amplitude.png with gnuplot. The PNGs are generated;
 # rerun this script after a new run.
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
+set root [file normalize [file join [file dirname [info script]] ..]]
 set run [file join $root build signoff emmlox.sim.model spec model]
 if {[llength $argv] > 0} {
     set run [file normalize [lindex $argv 0]]
