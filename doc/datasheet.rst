@@ -912,7 +912,8 @@ No row of the specification judges the following, and the design notes
 give the runs behind them.
 
 - The input pair's largest base-collector voltage at 0 dBm reaches 0.47 V
-  at slow, 28 GHz on the extracted core (band bench) and 0.45 V at the
+  at slow, 28 GHz on the extracted core (band bench, clean-clone CI of
+  f1cc3c0) and 0.45 V on the extracted core (make crossings) at the
   crossing of slow process with bcs passives at -40 C, over the 0.4 V
   budget of the design.
 - The drawn core is signed off with its capacitance only. The resistance of
@@ -921,7 +922,8 @@ give the runs behind them.
   gave an AC run with no tank peak, which was not investigated.
 - The en pin sinks about 6.5 uA, and power-down is slow, because the sink
   gates have no pull-downs (see power-down above).
-- The gm1 tail node extracts at 68 fF, against the 20 fF first assumed,
+- The gm1 tail node extracts at 68 fF (``layout/node_caps.py``), against
+  the 20 fF first assumed,
   and its effect on flatness is not measured.
 - The real-number model holds each code's small-signal centre at every
   drive level, so between codes it reads several dB below the transistors

@@ -9,7 +9,10 @@ bias block (see the extracted netlist below), so every figure of the present
 design comes from the extracted layout unless it says that it comes from the
 schematic, which carries wire loads estimated from the extraction. A figure
 that names no other run comes from the sign-off run: the ``signoff run``
-that ``.ci/run`` made on a clean clone of the committed design. The trials
+that ``.ci/run`` made on a clean clone of commit f1cc3c0, whose circuits
+and layout are those of the present design. The clean-clone run of bef4ad6,
+with the model, the control logic and the shorter transients, read the same
+transistor figures within 0.01. The trials
 of earlier sections ran on the schematic of their time, as each says.
 
 Budget equations
@@ -1097,8 +1100,10 @@ datasheet as well.
 
 V_BC of the input pair
    The input pair's largest base-collector voltage at 0 dBm reaches 0.47 V
-   at slow, 28 GHz (band bench) and 0.45 V at the ss_bcs_cold crossing, over
-   the 0.4 V budget of the design.
+   at slow, 28 GHz on code 2 (band bench on the extracted core, in the
+   clean-clone runs of f1cc3c0 and of bef4ad6 alike) and 0.45 V at the
+   ss_bcs_cold crossing (``make crossings``, ``runs/crossings.md``), over the
+   0.4 V budget of the design.
 
 Resistance of the drawn core
    The drawn core is signed off with capacitance only. The switch-node
@@ -1116,7 +1121,8 @@ Bias interface
    still draw 141 uA in the same bench. No sign-off bench judges these.
 
 gm1 tail capacitance
-   The gm1 tail node extracts at 68 fF against the 20 fF first assumed. A
+   The gm1 tail node extracts at 68 fF against the 20 fF first assumed
+   (``layout/node_caps.py`` on the extracted core). A
    third of it is the sink's own strips and gate strap, and one of the two
    Metal4 links that join its halves may go. Its effect on flatness is not
    measured.
