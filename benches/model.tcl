@@ -20,9 +20,18 @@ namespace eval model {
     variable drive_periods 3
     variable drive_fdrive 9.33333333e9
 
-    # check point on the whole core, off the block runs' grid
-    variable check_fout 27.3e9
-    variable check_level -7
+    # check points on the whole core
+    # 28 GHz on the two codes nearest it, and a point halfway between two
+    # codes near each band edge, -10 dBm at the top and 0 dBm at the bottom.
+    # A 1.8 ns record read over its last 3 periods gives the 3f output within
+    # 0.01 dB of a 2.5 ns record read over 9.
+    variable check_fout 28e9
+    variable check_level -5
+    variable edges {30e9 -10 26e9 0}
+    variable band_low 26e9
+    variable band_high 30e9
+    variable point_stop 1.8n
+    variable point_periods 3
 
     # agreement of the two simulators
     variable simulator_limit_db 0.1
@@ -330,16 +339,14 @@ proc model::write_params {path tank drive tails} {
 }
 
 # Run the model testbench in one simulator
-proc model::simulate {simulator params check_code} {
+proc model::simulate {simulator params checks} {
     variable root
     variable directory
     variable binary
     variable sources
-    variable check_fout
-    variable check_level
     set out [file join $directory $simulator]
     file mkdir $out
-    set arguments [list +PARAMS=$params +OUT=$out +CHECK_CODE=$check_code +CHECK_FOUT=$check_fout +CHECK_PIN=$check_level]
+    set arguments [list +PARAMS=$params +OUT=$out +CHECKS=$checks]
     set log [file join $out run.log]
     if {$simulator eq "icarus"} {
         progress "model in Icarus"
@@ -432,10 +439,87 @@ proc model::ripple {band_file level} {
     return [expr {[tcl::mathfunc::max {*}$gains] - [tcl::mathfunc::min {*}$gains]}]
 }
 
-proc model::main {} {
-    variable directory
+# Code whose AC centre lies nearest a frequency
+proc model::nearest_code {tank frequency} {
+    set codes [dict get $tank codes]
+    set best 0
+    dict for {code values} $codes {
+        if {abs([dict get $values centre] - $frequency) < abs([dict get $codes $best centre] - $frequency)} {
+            set best $code
+        }
+    }
+    return $best
+}
+
+# Check points: label, code, output frequency and level
+proc model::check_points {tank} {
     variable check_fout
     variable check_level
+    variable edges
+    variable band_low
+    variable band_high
+    set codes [dict get $tank codes]
+
+    # 28 GHz on the nearest code and on its neighbour on 28 GHz's side
+    # Code 0 is the highest frequency.
+    set near [nearest_code $tank $check_fout]
+    set next [expr {[dict get $codes $near centre] > $check_fout ? $near + 1 : $near - 1}]
+    if {$next > 7} {
+        set next 6
+    } elseif {$next < 0} {
+        set next 1
+    }
+    set points [list [list at28_near $near $check_fout $check_level] [list at28_next $next $check_fout $check_level]]
+
+    # halfway between two codes, the pair inside the band nearest each edge
+    # The outer code of the pair runs, the one nearer the edge.
+    foreach {edge level} $edges label {top_edge bottom_edge} {
+        set best ""
+        for {set code 0} {$code < 7} {incr code} {
+            set middle [expr {([dict get $codes $code centre] + [dict get $codes [expr {$code + 1}] centre])/2.0}]
+            if {$middle < $band_low || $middle > $band_high} {
+                continue
+            }
+            if {$best eq "" || abs($middle - $edge) < abs($best_middle - $edge)} {
+                set best $code
+                set best_middle $middle
+            }
+        }
+        if {$best eq ""} {
+            fail "no two neighbouring codes have their midpoint inside the band"
+        }
+        set outer [expr {abs([dict get $codes $best centre] - $edge) < abs([dict get $codes [expr {$best + 1}] centre] - $edge) ? $best : $best + 1}]
+        lappend points [list $label $outer $best_middle $level]
+    }
+    return $points
+}
+
+# Whole-core transients at the check points, both channels' 3f outputs
+proc model::whole_core {points} {
+    variable point_stop
+    variable point_periods
+    set runs ""
+    foreach point $points {
+        lassign $point label code fout level
+        append runs "echo \"model: whole core, $label, code $code at $fout Hz and $level dBm\"\n"
+        append runs "alterparam fdrive = [expr {$fout/3.0}]\nalterparam code = $code\nalterparam p1 = $level\nreset\n"
+        append runs "tran 0.5p $point_stop 0 0.5p\nwrdata point_$label.txt in_i in_q out_i out_q\n"
+    }
+    deck model_point.spice point [list @RUNS@ $runs]
+    spice point
+    set measured {}
+    foreach point $points {
+        lassign $point label code fout level
+        if {[catch {harmonics::measure [expr {$fout/3.0}] $point_periods "" "" [list [path point_$label.txt]]} figures]} {
+            fail "point_$label.txt: $figures"
+        }
+        dict set measured $label [list [dict get $figures v3_out_i_1] [dict get $figures v3_out_q_1]]
+    }
+    return $measured
+}
+
+proc model::main {} {
+    variable directory
     variable simulator_limit_db
     set directory [environment SIGNOFF_DIR]
     cd $directory
@@ -453,41 +537,60 @@ proc model::main {} {
     write_params $params $tank $drive $tails
     progress "parameters written to $params"
 
-    # code nearest the check point by AC
-    set check_code 0
-    dict for {code values} [dict get $tank codes] {
-        if {abs([dict get $values centre] - $check_fout) < abs([dict get [dict get $tank codes] $check_code centre] - $check_fout)} {
-            set check_code $code
-        }
+    # check points from the AC centres
+    set points [check_points $tank]
+    set checks [file join $directory checks.txt]
+    set channel [open $checks w]
+    foreach point $points {
+        puts $channel [format "%s %d %.6e %g" {*}$point]
+        progress [format "check point %s: code %d at %.3f GHz and %g dBm" {*}[lrange $point 0 1] \
+                [expr {[lindex $point 2]/1e9}] [lindex $point 3]]
     }
+    close $channel
 
     # the model in both simulators
-    set icarus [simulate icarus $params $check_code]
+    set icarus [simulate icarus $params $checks]
     step_done "Icarus"
-    set verilator [simulate verilator $params $check_code]
+    set verilator [simulate verilator $params $checks]
     step_done "Verilator"
     set difference [compare $icarus $verilator]
     progress [format "Icarus and Verilator differ by %.2g dB at most" $difference]
 
-    # the whole core at the check point
-    progress [format "whole core on code %d at %.2f GHz and %g dBm" $check_code [expr {$check_fout/1e9}] $check_level]
-    deck model_point.spice point [list @FOUT@ $check_fout @CODE@ $check_code @LEVEL@ $check_level]
-    spice point
-    step_done "the whole core run"
-    if {[catch {harmonics::measure [expr {$check_fout/3.0}] 9 "" "" [list [path point.txt]]} measured]} {
-        fail "point.txt: $measured"
-    }
-    set transistor_i [dict get $measured v3_out_i_1]
-    set transistor_q [dict get $measured v3_out_q_1]
+    # the whole core at the check points
+    set transistors [whole_core $points]
+    step_done "the whole core runs"
 
+    # model against transistors, worst channel at each point
     lassign [read_rows [file join $icarus check.txt]] header rows
-    set check [regexp -all -inline {\S+} [lindex $rows 0]]
     set names [regexp -all -inline {\S+} $header]
-    set model_i [lindex $check [lsearch $names a3_i]]
-    set model_q [lindex $check [lsearch $names a3_q]]
-    set regen [lindex $check [lsearch $names regen]]
-    set error_i [expr {abs(20.0*log10($model_i/$transistor_i))}]
-    set error_q [expr {abs(20.0*log10($model_q/$transistor_q))}]
+    set point_figures {}
+    set errors {}
+    foreach point $points {
+        lassign $point label code fout level
+        set row ""
+        foreach candidate $rows {
+            if {[lindex $candidate 0] eq $label} {
+                set row [regexp -all -inline {\S+} $candidate]
+            }
+        }
+        if {$row eq ""} {
+            fail "check.txt has no row $label"
+        }
+        set model_i [lindex $row [lsearch $names a3_i]]
+        set model_q [lindex $row [lsearch $names a3_q]]
+        lassign [dict get $transistors $label] transistor_i transistor_q
+        set error [expr {max(abs(20.0*log10($model_i/$transistor_i)), abs(20.0*log10($model_q/$transistor_q)))}]
+        lappend errors $error
+        lappend point_figures \
+            ${label}_error_db $error \
+            ${label}_model_a3_v $model_i \
+            ${label}_transistor_a3_v $transistor_i \
+            ${label}_code $code \
+            ${label}_ghz [expr {$fout/1e9}] \
+            ${label}_regen [lindex $row [lsearch $names regen]]
+        progress [format "%-12s code %d  %6.3f GHz  %+5.1f dBm  model %.4f V  transistors %.4f / %.4f V  error %.2f dB" \
+                $label $code [expr {$fout/1e9}] $level $model_i $transistor_i $transistor_q $error]
+    }
 
     # band ripple, worst of three levels
     set band_file [file join $icarus band.txt]
@@ -497,18 +600,12 @@ proc model::main {} {
     }
 
     set figures [list \
-        error_db [expr {max($error_i, $error_q)}] \
+        error_db [tcl::mathfunc::max {*}$errors] \
         band_ripple_db [tcl::mathfunc::max {*}$ripples] \
         band_ripple_m10dbm_db [lindex $ripples 0] \
         band_ripple_m5dbm_db [lindex $ripples 1] \
         band_ripple_0dbm_db [lindex $ripples 2] \
-        model_a3_i_v $model_i \
-        model_a3_q_v $model_q \
-        transistor_a3_i_v $transistor_i \
-        transistor_a3_q_v $transistor_q \
-        transistor_gain_3f_db [dict get $measured gain_3f_db] \
-        check_code $check_code \
-        check_regen $regen \
+        {*}$point_figures \
         simulator_difference_db $difference]
     puts [harmonics::format_figures $figures]
 

@@ -12,6 +12,7 @@ module emmlox_model_tb;
   localparam real LEVEL_FIRST = -10.0;
   localparam real LEVEL_STEP = 2.5;
   localparam int SETTLE_LIMIT = 400;
+  localparam int CHECKS_MAX = 16;
 
   real fin_hz = 0.0;
   real pin_dbm = -10.0;
@@ -29,9 +30,12 @@ module emmlox_model_tb;
   );
 
   string out_dir = ".";
-  int check_code = 0;
-  real check_fout = 27.3e9;
-  real check_pin = -7.0;
+  string checks_path = "";
+  int checks = 0;
+  string check_labels [CHECKS_MAX];
+  int check_codes [CHECKS_MAX];
+  real check_fouts [CHECKS_MAX];
+  real check_pins [CHECKS_MAX];
   real gain_db [CODES*FREQUENCIES*LEVELS];
   real suppression_db [CODES*FREQUENCIES*LEVELS];
   real swing [CODES*FREQUENCIES*LEVELS];
@@ -72,27 +76,48 @@ module emmlox_model_tb;
   endtask
 
   initial begin
-    int fd, index, best;
-    real fout, level;
-    string header;
+    int fd, list_fd, index, best, count, check_code;
+    real fout, level, check_fout, check_pin;
+    string header, line, check_label;
     void'($value$plusargs("OUT=%s", out_dir));
-    void'($value$plusargs("CHECK_CODE=%d", check_code));
-    void'($value$plusargs("CHECK_FOUT=%g", check_fout));
-    void'($value$plusargs("CHECK_PIN=%g", check_pin));
+    if (!$value$plusargs("CHECKS=%s", checks_path)) $fatal(1, "emmlox_model_tb: +CHECKS=file of check points is missing");
     header = "label code fout_hz pin_dbm a3_i a3_q ph3_i ph3_q a1_i a1_q tau_s regen gain_db suppression_db";
 
-    // check point, with gm2 on and off, and powered down
+    // check points, each line "label code fout_hz pin_dbm"
     fd = $fopen({out_dir, "/check.txt"}, "w");
     if (fd == 0) $fatal(1, "emmlox_model_tb: cannot write %s/check.txt", out_dir);
     $fdisplay(fd, "%s", header);
-    apply(check_code, check_fout, check_pin, 1'b1, 1'b1);
-    write_point(fd, "check", check_code, check_fout, check_pin);
-    apply(check_code, check_fout, check_pin, 1'b1, 1'b0);
-    write_point(fd, "plain", check_code, check_fout, check_pin);
-    apply(check_code, check_fout, check_pin, 1'b0, 1'b1);
-    write_point(fd, "off", check_code, check_fout, check_pin);
+    list_fd = $fopen(checks_path, "r");
+    if (list_fd == 0) $fatal(1, "emmlox_model_tb: cannot open %s", checks_path);
+    while (!$feof(list_fd)) begin
+      line = "";
+      count = $fgets(line, list_fd);
+      check_label = "";
+      if (count > 0) count = $sscanf(line, "%s %d %g %g", check_label, check_code, check_fout, check_pin);
+      if (count > 0) begin
+        if (count != 4 || check_code < 0 || check_code >= CODES || checks >= CHECKS_MAX)
+          $fatal(1, "emmlox_model_tb: %s: unreadable line: %s", checks_path, line);
+        check_labels[checks] = check_label;
+        check_codes[checks] = check_code;
+        check_fouts[checks] = check_fout;
+        check_pins[checks] = check_pin;
+        checks = checks + 1;
+      end
+    end
+    $fclose(list_fd);
+    if (checks == 0) $fatal(1, "emmlox_model_tb: %s holds no check point", checks_path);
+    for (int point = 0; point < checks; point++) begin
+      apply(check_codes[point], check_fouts[point], check_pins[point], 1'b1, 1'b1);
+      write_point(fd, check_labels[point], check_codes[point], check_fouts[point], check_pins[point]);
+    end
+
+    // first check point with gm2 off, and powered down
+    apply(check_codes[0], check_fouts[0], check_pins[0], 1'b1, 1'b0);
+    write_point(fd, "plain", check_codes[0], check_fouts[0], check_pins[0]);
+    apply(check_codes[0], check_fouts[0], check_pins[0], 1'b0, 1'b1);
+    write_point(fd, "off", check_codes[0], check_fouts[0], check_pins[0]);
     $fclose(fd);
-    $display("emmlox_model_tb: check point written");
+    $display("emmlox_model_tb: %0d check points written", checks);
 
     // amplitude map, every code, frequency and level
     fd = $fopen({out_dir, "/amplitude.txt"}, "w");
