@@ -48,6 +48,18 @@ module emmlox_model #(parameter string PARAMS = "model/params_tt.txt") (
   real i3_db [LEVELS_MAX];
   real i3_deg [LEVELS_MAX];
 
+  // tank under drive at one code's centre: swing, gm2 R and centre
+  int loads;
+  int load_code [LEVELS_MAX];
+  real load_swing [LEVELS_MAX];
+  real load_g [LEVELS_MAX];
+  real load_centre_hz [LEVELS_MAX];
+
+  // what the loaded points give every code: the share of the tank swing that
+  // compresses gm2, and the change of tank capacitance
+  real load_scale [LEVELS_MAX];
+  real load_dcap [LEVELS_MAX];
+
   // impedance that the fundamental current sees, trap in place
   int points;
   real point_hz [POINTS_MAX];
@@ -84,6 +96,7 @@ module emmlox_model #(parameter string PARAMS = "model/params_tt.txt") (
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "emmlox_model: cannot open %s", path);
     levels = 0;
+    loads = 0;
     points = 0;
     read_codes = 0;
     thermal_v = 0.0;
@@ -124,6 +137,18 @@ module emmlox_model #(parameter string PARAMS = "model/params_tt.txt") (
         i3_db[levels] = decibels(values[3]);
         i3_deg[levels] = values[4];
         levels = levels + 1;
+      end else if (key == "loaded") begin
+        if (loads >= LEVELS_MAX) $fatal(1, "emmlox_model: %s: more than %0d loaded lines", path, LEVELS_MAX);
+        count = $sscanf(line, "%s %d %g %g %g %g", key, code, values[0], values[1], values[2], values[3]);
+        if (count != 6 || code < 0 || code >= CODES || values[1] <= 0.0 || values[3] <= 0.0)
+          $fatal(1, "emmlox_model: %s: unreadable line: %s", path, line);
+        if (loads > 0 && (values[1] <= load_swing[loads-1] || code != load_code[0]))
+          $fatal(1, "emmlox_model: %s: loaded lines must share one code and rise in swing", path);
+        load_code[loads] = code;
+        load_swing[loads] = values[1];
+        load_g[loads] = values[2];
+        load_centre_hz[loads] = values[3];
+        loads = loads + 1;
       end else if (key == "fundamental") begin
         if (points >= POINTS_MAX) $fatal(1, "emmlox_model: %s: more than %0d fundamental lines", path, POINTS_MAX);
         count = $sscanf(line, "%s %g %g %g %g %g %g %g %g %g", key, values[0],
@@ -139,8 +164,8 @@ module emmlox_model #(parameter string PARAMS = "model/params_tt.txt") (
       end
     end
     $fclose(fd);
-    if (read_codes != CODES || levels < 2 || points < 2 || thermal_v <= 0.0)
-      $fatal(1, "emmlox_model: %s: needs 8 code lines, 2 drive lines, 2 fundamental lines and the thermal voltage", path);
+    if (read_codes != CODES || levels < 2 || loads < 1 || points < 2 || thermal_v <= 0.0)
+      $fatal(1, "emmlox_model: %s: needs 8 code lines, 2 drive lines, a loaded line, 2 fundamental lines and the thermal voltage", path);
   endtask
 
   // Differential current of the degenerated gm2 pair at one base voltage
@@ -183,45 +208,104 @@ module emmlox_model #(parameter string PARAMS = "model/params_tt.txt") (
     end
   endtask
 
-  // gm2 R at the tank swing
-  function automatic real loop_gain(input int code, input bit enhanced, input real swing);
-    real position, fraction, ratio;
+  // Describing function of one code's pair at a tank swing
+  function automatic real compression_at(input int code, input real swing);
+    real position, fraction;
     int index;
-    if (!enhanced) return 0.0;
-    if (swing <= SWING_MIN) return g_small[code];
+    if (swing <= SWING_MIN) return 1.0;
     position = $ln(swing/SWING_MIN)/$ln(SWING_MAX/SWING_MIN)*real'(SWINGS - 1);
-    if (position >= real'(SWINGS - 1)) begin
-      // past the table the pair is a limiter, so its gain falls as 1/swing
-      ratio = compression[(SWINGS - 1)*CODES + code]*SWING_MAX/swing;
-    end else begin
-      index = int'($floor(position));
-      fraction = position - real'(index);
-      ratio = compression[index*CODES + code]*(1.0 - fraction) + compression[(index + 1)*CODES + code]*fraction;
-    end
-    return g_small[code]*ratio;
+    // past the table the pair is a limiter, so its gain falls as 1/swing
+    if (position >= real'(SWINGS - 1)) return compression[(SWINGS - 1)*CODES + code]*SWING_MAX/swing;
+    index = int'($floor(position));
+    fraction = position - real'(index);
+    return compression[index*CODES + code]*(1.0 - fraction) + compression[(index + 1)*CODES + code]*fraction;
   endfunction
 
-  // Parallel resonance of one code with gm2 R = g
-  // R_eff = R_p/(1 - g) and Q_eff = Q_t/(1 - g) about the code's own centre.
-  function automatic real tank_detuning(input int code, input bit enhanced, input real frequency);
+  // Loaded-point quantity at a swing, straight between the points
+  // The capacitance change runs from zero at zero swing and keeps the last
+  // segment's slope past the last point. The compressing share holds its end
+  // values outside the points.
+  function automatic real between_loads(input real swing, input bit capacitance);
+    real x0, x1, y0, y1;
+    int index;
+    index = 0;
+    while (index < loads - 1 && swing > load_swing[index]) index++;
+    x1 = load_swing[index];
+    y1 = capacitance ? load_dcap[index] : load_scale[index];
+    if (index == 0) begin
+      x0 = 0.0;
+      y0 = capacitance ? 0.0 : y1;
+    end else begin
+      x0 = load_swing[index - 1];
+      y0 = capacitance ? load_dcap[index - 1] : load_scale[index - 1];
+    end
+    if (!capacitance && swing >= x1) return y1;
+    return y0 + (y1 - y0)*(swing - x0)/(x1 - x0);
+  endfunction
+
+  // gm2 R at the tank swing
+  // The measured pair compresses less than the describing function with a
+  // constant tail says, so the function is read at the compressing share of
+  // the swing that the loaded points give.
+  function automatic real loop_gain(input int code, input bit enhanced, input real swing);
+    if (!enhanced) return 0.0;
+    return g_small[code]*compression_at(code, swing*between_loads(swing, 1'b0));
+  endfunction
+
+  // Tank capacitance of one code, C = Q_t/(w0 R_p)
+  function automatic real tank_capacitance(input int code);
+    return q_plain[code]/(2.0*PI*centre_plain_hz[code]*r_plain[code]);
+  endfunction
+
+  // Parallel resonance of one code with gm2 R = g at the tank swing
+  // R_eff = R_p/(1 - g) and Q_eff = Q_t/(1 - g) about the code's centre,
+  // which moves with the swing as f_c = f_0/sqrt(1 + dC/C).
+  function automatic real tank_detuning(input int code, input bit enhanced, input real frequency, input real swing);
     real centre;
     centre = enhanced ? centre_hz[code] : centre_plain_hz[code];
+    centre = centre/$sqrt(1.0 + between_loads(swing, 1'b1)/tank_capacitance(code));
     return frequency/centre - centre/frequency;
   endfunction
 
-  function automatic real tank_magnitude(input int code, input bit enhanced, input real frequency, input real g);
+  function automatic real tank_magnitude(input int code, input bit enhanced, input real frequency, input real swing, input real g);
     real q_eff, r_eff, detuning;
     q_eff = q_plain[code]/(1.0 - g);
     r_eff = r_plain[code]/(1.0 - g);
-    detuning = tank_detuning(code, enhanced, frequency);
+    detuning = tank_detuning(code, enhanced, frequency, swing);
     return magnitude(r_eff)/$sqrt(1.0 + (q_eff*detuning)**2);
   endfunction
 
-  function automatic real tank_phase(input int code, input bit enhanced, input real frequency, input real g);
+  function automatic real tank_phase(input int code, input bit enhanced, input real frequency, input real swing, input real g);
     real q_eff;
     q_eff = q_plain[code]/(1.0 - g);
-    return -$atan(q_eff*tank_detuning(code, enhanced, frequency))*180.0/PI;
+    return -$atan(q_eff*tank_detuning(code, enhanced, frequency, swing))*180.0/PI;
   endfunction
+
+  // Read the loaded points into each code's terms
+  // At each point the describing function of the loaded code is inverted
+  // for the swing at which it gives the measured gm2 R, and the centre's move
+  // is taken as a change of tank capacitance, which every code shares.
+  task automatic calibrate_loads();
+    real target, low, high, middle;
+    int code;
+    for (int point = 0; point < loads; point++) begin
+      code = load_code[point];
+      target = load_g[point]/g_small[code];
+      if (target >= 1.0) begin
+        load_scale[point] = 0.0;
+      end else begin
+        low = SWING_MIN;
+        high = SWING_MAX;
+        for (int step = 0; step < 60; step++) begin
+          middle = $sqrt(low*high);
+          if (compression_at(code, middle) > target) low = middle;
+          else high = middle;
+        end
+        load_scale[point] = $sqrt(low*high)/load_swing[point];
+      end
+      load_dcap[point] = tank_capacitance(code)*((centre_hz[code]/load_centre_hz[point])**2 - 1.0);
+    end
+  endtask
 
   // Switched pair current at the drive level, interpolated in dB
   function automatic real drive_db(input real level, input bit third);
@@ -272,11 +356,11 @@ module emmlox_model #(parameter string PARAMS = "model/params_tt.txt") (
       low = high;
     end
     high = low + current*r_plain[code];
-    for (int step = 0; step < 60 && high - current*tank_magnitude(code, enhanced, frequency, loop_gain(code, enhanced, high)) < 0.0; step++)
+    for (int step = 0; step < 60 && high - current*tank_magnitude(code, enhanced, frequency, high, loop_gain(code, enhanced, high)) < 0.0; step++)
       high = 2.0*high;
     for (int step = 0; step < 50; step++) begin
       middle = 0.5*(low + high);
-      if (middle - current*tank_magnitude(code, enhanced, frequency, loop_gain(code, enhanced, middle)) < 0.0) low = middle;
+      if (middle - current*tank_magnitude(code, enhanced, frequency, middle, loop_gain(code, enhanced, middle)) < 0.0) low = middle;
       else high = middle;
     end
     return 0.5*(low + high);
@@ -301,7 +385,7 @@ module emmlox_model #(parameter string PARAMS = "model/params_tt.txt") (
       swing = solve_swing(code, qe_en, frequency, current3);
       g = loop_gain(code, qe_en, swing);
       target_a3 = swing;
-      target_ph3 = wrap180(3.0*phase_deg + drive_phase(pin_dbm) + tank_phase(code, qe_en, frequency, g));
+      target_ph3 = wrap180(3.0*phase_deg + drive_phase(pin_dbm) + tank_phase(code, qe_en, frequency, swing, g));
       target_a1 = current1*trap_residue(code, fin_hz);
       regen = qe_en && g_small[code] >= 1.0;
       // A regenerating code can settle with g just under 1, so its Q_eff in
@@ -317,6 +401,7 @@ module emmlox_model #(parameter string PARAMS = "model/params_tt.txt") (
     if ($value$plusargs("PARAMS=%s", path)) $display("emmlox_model: parameters from %s", path);
     read_params(path);
     tabulate_compression();
+    calibrate_loads();
     value_a3 = 0.0;
     value_ph3 = 0.0;
     value_a1 = 0.0;

@@ -142,44 +142,63 @@ puts stderr "model_plot: wrote $png"
 
 # Print the model's figures for the rows of the band and function benches
 # Points as in those benches: 26 to 30 GHz by 0.5 GHz at -10, -5 and 0 dBm on
-# the model's best code, and 28 GHz at -5 dBm for the function row.
+# one code per point, the one whose worst level gives the most gain, and
+# 28 GHz at -5 dBm on the model's best code for the function row. The best
+# code of a point can change with level, because the tank's centre moves with
+# drive, so the code is chosen over the three levels together.
 puts [format "%-6s %12s %14s %12s %16s" corner gain_3f_dB suppression_dB flatness_dB function_gain_dB]
 foreach corner $corners {
-    set gain 1e9
-    set suppression 1e9
-    set flatness 0.0
     set function ""
-    set outputs [dict create]
-    set codes [dict create]
     foreach row [table [file join $run $corner icarus band.txt]] {
+        if {abs([dict get $row pin_dbm] + 5) < 1e-6 && abs([dict get $row fout_hz] - 28e9) < 1e3} {
+            set function [dict get $row gain_db]
+        }
+    }
+
+    # gather every code's three levels at each point
+    set points [dict create]
+    foreach row [table [file join $run $corner icarus amplitude.txt]] {
         set fout [dict get $row fout_hz]
         set level [dict get $row pin_dbm]
         set step [expr {($fout - 26e9)/0.5e9}]
         if {abs($step - round($step)) > 1e-6 || $step < -1e-6 || $step > 8 + 1e-6} {
             continue
         }
-        if {abs($level + 5) < 1e-6 && abs($fout - 28e9) < 1e3} {
-            set function [dict get $row gain_db]
-        }
         if {abs($level + 10) > 1e-6 && abs($level + 5) > 1e-6 && abs($level) > 1e-6} {
             continue
         }
-        set gain [expr {min($gain, [dict get $row gain_db])}]
-        set suppression [expr {min($suppression, [dict get $row suppression_db])}]
-        dict lappend outputs [format %.0f $fout] [expr {20*log10([dict get $row a3])}]
-        dict lappend codes [format %.0f $fout] [dict get $row code]
+        dict lappend points [format %.0f $fout] [dict get $row code] \
+                [list [dict get $row gain_db] [dict get $row suppression_db] [expr {20*log10([dict get $row a3_i])}]]
     }
-    dict for {fout levels} $outputs {
-        if {[llength $levels] != 3} {
-            error "$corner: $fout Hz has [llength $levels] of the three levels"
+
+    # keep the code with the best worst-level gain at each point
+    set gain 1e9
+    set suppression 1e9
+    set flatness 0.0
+    dict for {fout entries} $points {
+        set by_code [dict create]
+        foreach {code values} $entries {
+            dict lappend by_code $code $values
         }
-        if {[llength [lsort -unique [dict get $codes $fout]]] != 1} {
-            error "$corner: the best code at $fout Hz changes with level, so no flatness"
+        set best ""
+        dict for {code rows} $by_code {
+            if {[llength $rows] != 3} {
+                error "$corner: code $code at $fout Hz has [llength $rows] of the three levels"
+            }
+            set worst [tcl::mathfunc::min {*}[lmap values $rows {lindex $values 0}]]
+            if {$best eq "" || $worst > $best_gain} {
+                set best $code
+                set best_gain $worst
+            }
         }
-        set flatness [expr {max($flatness, [tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels])}]
+        set rows [dict get $by_code $best]
+        set outputs [lmap values $rows {lindex $values 2}]
+        set gain [expr {min($gain, $best_gain)}]
+        set suppression [expr {min($suppression, [tcl::mathfunc::min {*}[lmap values $rows {lindex $values 1}]])}]
+        set flatness [expr {max($flatness, [tcl::mathfunc::max {*}$outputs] - [tcl::mathfunc::min {*}$outputs])}]
     }
-    if {$function eq "" || [dict size $outputs] != 9} {
-        error "$corner: the band map lacks points of the band or function rows"
+    if {$function eq "" || [dict size $points] != 9} {
+        error "$corner: the model's maps lack points of the band or function rows"
     }
     puts [format "%-6s %12.2f %14.2f %12.2f %16.2f" $corner $gain $suppression $flatness $function]
 }
