@@ -328,7 +328,7 @@ specification sets no typical values, so the Typ column is empty.
      - 11.64
      -
      -
-     - 8.00
+     - 9.76
      - met
    * - function: the same at every corner
      - 3
@@ -341,7 +341,7 @@ specification sets no typical values, so the Typ column is empty.
      - 11.64
      - 11.48
      - 11.70
-     - 8.00 / 7.39 / 8.12
+     - 9.76 / 9.93 / 9.79
      - met
    * - power: both channels, hungriest code, input applied
      -
@@ -380,7 +380,7 @@ specification sets no typical values, so the Typ column is empty.
      - 4.05
      - 2.97
      - 4.71
-     - 4.51 / 3.40 / 5.15
+     - 5.88 / 4.78 / 6.37
      - missed at slow, 29.5 GHz
    * - suppression: 3f over fundamental at the output, same points
      - 25
@@ -393,7 +393,7 @@ specification sets no typical values, so the Typ column is empty.
      - 34.06
      - 30.11
      - 35.57
-     - 34.85 / 31.73 / 36.05
+     - 35.53 / 32.01 / 37.07
      - met
    * - suppression_stretch (stretch)
      - 32
@@ -406,7 +406,7 @@ specification sets no typical values, so the Typ column is empty.
      - 34.06
      - 30.11
      - 35.57
-     - 34.85 / 31.73 / 36.05
+     - 35.53 / 32.01 / 37.07
      - missed at slow (stretch)
    * - flatness: spread of the 3f output over -10 to 0 dBm, 26 to 30 GHz
      -
@@ -419,7 +419,7 @@ specification sets no typical values, so the Typ column is empty.
      - 4.84
      - 4.60
      - 5.02
-     - 4.42 / 4.27 / 4.48
+     - 5.63 / 5.39 / 5.40
      - missed, 27 of 27 points over
    * - ringdown: input removed until the output stays below 1 mV, every code
      -
@@ -473,7 +473,10 @@ specification sets no typical values, so the Typ column is empty.
      - 67
      - not modelled
      - met
-   * - model_agreement: model 3f amplitude against the transistors
+   * - model_agreement: model 3f amplitude against the transistors, worst
+       of 28 GHz at -5 dBm on the two codes nearest it, -10 dBm between the
+       two codes nearest the top band edge and 0 dBm between the two nearest
+       the bottom edge
      -
      -
      - 1.5
@@ -484,7 +487,7 @@ specification sets no typical values, so the Typ column is empty.
      -
      -
      -
-     - 1.04 / 1.10 / 0.70
+     - 0.56 / 0.46 / 0.53
      - met (make model-maps)
    * - gain_ripple_stretch (stretch): model band map, spread of the best-code gain
      -
@@ -497,7 +500,7 @@ specification sets no typical values, so the Typ column is empty.
      -
      -
      -
-     - 2.59 / 2.66 / 2.32
+     - 4.22 / 4.64 / 2.69
      - missed (stretch, make model-maps)
    * - logic_bench: failures of the control logic's self-checking bench
      -
@@ -578,13 +581,17 @@ specification sets no typical values, so the Typ column is empty.
      - not modelled
      - met
 
-The model column holds the model's own figures at the points of each row,
-on the model's best code (its band map steps 0.25 GHz and 2.5 dB). Rows
-that the model does not cover (power, phase, ring-down, stability and the
-bias rows) read "not modelled". The model reads low between codes, because
-it holds each code's small-signal centre at every drive level, so its gain
-at 28 GHz is well under the function bench's. The design notes give the
-comparison.
+The model column holds the model's own figures at the points of each row.
+Each band point takes the one code whose worst level gives the most gain,
+over -10, -5 and 0 dBm together, because the tank's centre moves with drive
+and the best code can change with level. Rows that the model does not cover
+(power, phase, ring-down, stability and the bias rows) read "not
+modelled". The model's gain refers its output to the source's available 3f
+voltage, while the transistor benches refer it to the core's pins, where the
+input's capacitance lowers the 3f voltage by 1.35 dB at 28 GHz. So at equal
+output the model's gain reads about 1.35 dB under the transistors', and its
+3f amplitude, which the model_agreement row judges, reads within 0.56 dB of
+theirs at the four check points (design notes, real-number model).
 
 The drawn core has its own sign-off, ``signoff/emmlox_core.toml``, which ran
 in the same CI run of f1cc3c0 and ended SIGNOFF PASS. Its rows are the
@@ -664,9 +671,10 @@ clean-clone CI of f1cc3c0, unless the table names another run.
        row itself (25 dB) is met everywhere.
 
 The stretch row gain_ripple_stretch misses on the model: its spread of
-best-code gain over 26 to 30 GHz is 2.59, 2.66 and 2.32 dB at tt, slow and
+best-code gain over 26 to 30 GHz is 4.22, 4.64 and 2.69 dB at tt, slow and
 fast (make model-maps), worst at -10 dBm, against the 2 dB goal. The gain
-falls between codes, where the spacing of the codes against Q_eff sets it.
+falls between codes, where the spacing of the codes against Q_eff sets it,
+and at -10 dBm gm2 has hardly compressed, so Q_eff is highest there.
 
 Between the named corners, ``make crossings`` found two more misses on the
 extracted core. At slow process, 1.14 V and 85 C with wcs passives, the gain
@@ -925,6 +933,3 @@ give the runs behind them.
 - The gm1 tail node extracts at 68 fF (``layout/node_caps.py``), against
   the 20 fF first assumed,
   and its effect on flatness is not measured.
-- The real-number model holds each code's small-signal centre at every
-  drive level, so between codes it reads several dB below the transistors
-  (see the results).

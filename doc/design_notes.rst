@@ -972,25 +972,56 @@ Real-number model
 
 The model (``model/emmlox_model.sv``) treats each channel as its switched
 pair driving the selected code's tank, with gm2 cancelling part of the
-tank's loss. The tank of a code is a parallel resonance about its own centre
-with the plain tank's R_p and Q_t, and with g = gm2 R it has
-R_eff = R_p / (1 - g) and Q_eff = Q_t / (1 - g). The 3f swing is
-``a3 = I3 |Z(3f)|``, where I3 is the switched pair's 3f current at the drive
-level, read from a table in dB. gm2 compresses at the swing as
-g = g0 G(k a3) / G(0), where G is the describing function of the degenerated
-pair (four devices per side, the code's gm2 tail), k the base divider ratio
-and g0 the small-signal gm2 R, and a3 is solved as a fixed point by
-bisection. A code with g0 of 1 or more raises ``regen``, and its swing is
-sought above the point where g falls to 1. The fundamental residue is
-``a1 = I1 |Z1(f)|``, with Z1 the impedance that the fundamental sees with the
-trap in place, so the trap's depth enters through the measured Z1. The
-outputs approach each new value with tau = Q_eff / (pi 3f), in steps of
-tau / 8.
+tank's loss. The tank of a code is a parallel resonance with the plain
+tank's R_p and Q_t, and with g = gm2 R it has R_eff = R_p / (1 - g) and
+Q_eff = Q_t / (1 - g). The 3f swing is ``a3 = I3 |Z(3f, a3)|``, where I3 is
+the switched pair's 3f current at the drive level, read from a table in dB,
+and a3 is solved as a fixed point by bisection. A code with a small-signal
+g0 of 1 or more raises ``regen``, and its swing is sought above the point
+where g falls to 1. The fundamental residue is ``a1 = I1 |Z1(f)|``, with Z1
+the impedance that the fundamental sees with the trap in place. The outputs
+approach each new value with tau = Q_eff / (pi 3f), in steps of tau / 8.
+
+Under drive the tank tunes and gm2 compresses, and both follow the swing.
+The centre of a code moves as
+
+   f_c = f_0 / sqrt(1 + dC(a3) / C),  C = Q_t / (w_0 R_p),
+
+where f_0 is the code's small-signal centre with gm2 on and dC the change of
+tank capacitance. dC is taken as the same for every code, because it belongs
+to the gm1 and gm2 devices rather than to the bank. gm2 compresses as
+
+   g = g0 G(s(a3) k a3) / G(0),
+
+where G is the describing function of the degenerated pair with a constant
+tail (four devices per side, the code's gm2 tail), k the base divider ratio
+and s the share of the swing that compresses the pair. The real pair
+compresses far less than G says, so s is well under 1. Its base divider
+holds k within 1 % under drive (0.547 to 0.552 from -12 to +2 dBm, code 3
+at tt, hand runs of the model bench's point deck with the base and tail
+nodes saved), while its tail node swings from 0.26 to 0.33 V at -5 dBm, so
+the constant tail of G is the likely cause. It was not measured further.
+dC and s are taken from the
+tank under drive: the whole core at the AC centre of the code nearest
+28 GHz, at -8.5 and -1.5 dBm. There the 3f output over the held-tank 3f
+current at the same level is the impedance under drive,
+
+   Z = R_eff / (1 + j Q_eff d),  d = f / f_c - f_c / f,  Q_eff / Q_t = R_eff / R_p,
+
+so its magnitude and phase give R_eff, hence g, and the moved centre f_c.
+At each point s is where G gives that g, and dC = C ((f_0 / f_c)^2 - 1).
+Between the points both run straight in swing. dC starts from zero at zero
+swing and keeps its last slope past the last point, and s holds its end
+values.
 
 The model bench (``benches/model.tcl``) measures every parameter at its
-corner on the extracted core and bias block, then runs the model in Icarus
-and in Verilator and one whole-core transient at a point that no block run
-used.
+corner on the extracted core and bias block, runs the model in Icarus and
+in Verilator, and then runs the whole core at four check points that no
+block run used: 28 GHz at -5 dBm on the code nearest 28 GHz and on its
+neighbour on 28 GHz's side, -10 dBm halfway between the two codes nearest
+the top band edge, and 0 dBm halfway between the two nearest the bottom
+edge (of the pairs of neighbouring codes whose midpoint lies in the band).
+``error_db`` is the worst of the eight outputs, I and Q at four points.
 
 .. list-table::
    :header-rows: 1
@@ -1011,62 +1042,116 @@ used.
    * - I1 and I3 with their phases
      - 0.75 ns transients of the core with the tank nodes held at vcc and
        qe_en low, -12 to +2 dBm at 9.33 GHz, 1 ps step (no tank rings, so
-       Gear-2's loss does not enter), last three periods
+       Gear-2's loss does not enter), last three periods, phases against the
+       input's fundamental
+   * - dC and s against the swing
+     - 1.4 ns transients of the whole core at the AC centre of the code
+       nearest 28 GHz, -8.5 and -1.5 dBm, last three periods of the I output
    * - gm2 tail and r_e
      - DC of he_bias for each code with the sinks at 0.25 V, and the gm of
        one npn13G2 at an eighth of that tail
 
 In ``make model-maps`` (``signoff sim`` of the model bench at the three
-corners, on the extracted netlists), the model read 1.04, 1.10 and 0.70 dB
-below the transistors at tt, slow and fast at the check point (27.3 GHz,
--7 dBm, codes 3, 2 and 4), against the 1.5 dB of model_agreement. The whole-
-core run on the nearest code reads 0.215, 0.201 and 0.217 V where the model
-gives 0.191, 0.177 and 0.200 V. The real gm2 pair compresses about half as
-much as the describing function with a constant tail says; the tail node's
-capacitance, which lets the tail current swing at 2 times 3f, is the likely
-cause and was not measured. Icarus and Verilator wrote identical tables.
-The bench took 80 s of CPU at slow, of which the tank AC took 16 s, the
-held-tank transients 23 s, the whole-core run 24 s and Icarus 4 s.
+corners, on the extracted netlists), the tank under drive and the check
+points read as below. The centre is given against the AC centre with gm2
+on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loaded code
+     - -8.5 dBm: swing, g, centre
+     - -1.5 dBm: swing, g, centre
+     - g0
+   * - tt
+     - 3 (27.51 GHz)
+     - 0.219 V, 0.505, +0.47 %
+     - 0.308 V, 0.470, +0.75 %
+     - 0.536
+   * - slow
+     - 2 (27.58 GHz)
+     - 0.214 V, 0.498, +0.55 %
+     - 0.298 V, 0.459, +0.74 %
+     - 0.527
+   * - fast
+     - 4 (27.53 GHz)
+     - 0.222 V, 0.522, +0.37 %
+     - 0.313 V, 0.486, +0.68 %
+     - 0.568
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 28 GHz, -5 dBm, nearest code
+     - 28 GHz, -5 dBm, next code
+     - top edge, -10 dBm
+     - bottom edge, 0 dBm
+     - error_db
+   * - tt
+     - code 3: 0.245 V against 0.261 V, 0.56 dB
+     - code 2: 0.210 against 0.211 V, 0.05 dB
+     - code 1, 29.23 GHz: 0.152 against 0.159 V, 0.37 dB
+     - code 4, 26.95 GHz: 0.288 against 0.293 V, 0.14 dB
+     - 0.56 dB
+   * - slow
+     - code 2: 0.250 against 0.263 V, 0.46 dB
+     - code 1: 0.152 against 0.155 V, 0.14 dB
+     - code 0, 29.82 GHz: 0.151 against 0.154 V, 0.16 dB
+     - code 3, 27.06 GHz: 0.281 against 0.289 V, 0.23 dB
+     - 0.46 dB
+   * - fast
+     - code 4: 0.245 against 0.261 V, 0.53 dB
+     - code 3: 0.197 against 0.196 V, 0.05 dB
+     - code 2, 29.12 GHz: 0.172 against 0.181 V, 0.45 dB
+     - code 6, 26.31 GHz: 0.296 against 0.292 V, 0.13 dB
+     - 0.53 dB
+
+Each cell gives the model's output against the transistors' worse channel
+where they differ. Icarus and Verilator wrote identical tables. The bench
+took 115, 135 and 121 s of CPU at tt, slow and fast with the three corners
+running side by side. At tt the tank AC took 10 s, the held-tank runs 16 s,
+the tank under drive 30 s, Icarus 6 s and the four check points 53 s.
+
+The model still reads about 0.5 dB low at 28 GHz on the code nearest it,
+at every corner, where 28 GHz lies above that code's moved centre. On the
+next code, where 28 GHz lies below the centre, it agrees within 0.15 dB.
+The single resonance with one Q_eff is symmetric about its centre, and the
+tank with its trap branch may not be, but that cause was not measured.
+
+Two loaded levels in place of five cost 0.04 dB of agreement at tt and fast
+(the same runs with parameter lines left out), and the pair -8.5 and
+-1.5 dBm did better than -12 and +2 dBm (0.85 and 0.76 dB) or -12 and -5 dBm
+(0.58 and 0.52 dB), so the bench runs two. A 1.4 ns record read over its
+last three periods gives the 3f output within 0.5 % and 0.3 deg of a
+2.5 ns record read over nine (four recorded runs at tt, codes 2 and 3,
+27.5 to 29 GHz, -12 to +2 dBm).
 
 The model's spread of best-code gain over 26 to 30 GHz, gain_ripple_stretch,
-is 2.59, 2.66 and 2.32 dB, worst at -10 dBm, against the 2 dB stretch goal.
-The model holds each code's small-signal centre at every level, so between
-codes it reads low. At 28 GHz and -5 dBm its best code gives 8.00, 7.39 and
-8.12 dB, where the function bench on the transistors gives 11.64, 11.48 and
-11.70 dB (printed by ``tools/model_plot.tcl`` from the same runs).
-Under drive the gm1 pair's collector capacitance falls and the tank's centre
-rises, which the model does not hold, so its check point near a code's
-centre agrees far better than a point between codes.
+is 4.22, 4.64 and 2.69 dB, worst at -10 dBm, against the 2 dB stretch goal.
+With gm2 compressing as little as the transistors' does, Q_eff at -10 dBm is
+about 22, so a point between codes loses more against one on a code than
+the constant-tail describing function had it, which read 2.59, 2.66 and
+2.32 dB. The model's gain refers the output to the source's available 3f
+voltage (0.0795 V at -5 dBm), while the transistor benches refer it to the
+core's pins, where the input's capacitance lowers it to 0.068 V at 28 GHz
+(I input of the check point at tt), so the model's gain column reads
+1.35 dB under the transistors' at equal output.
 
-One attempt to close the gap between codes was run and dropped. A 10 mV
-differential probe at 10/3 of the drive frequency (31.1 GHz) on the sources
-that hold the I tank at vcc read the gm1 pair's effective collector
-capacitance against drive, with 9.36 pF per side of negative capacitance
-across the probe to cancel the trap's, so that the 1 ps step's integration
-error (about 4 fF) did not swamp the reading. At tt the capacitance falls
-by 4.5 to 6.6 fF from rest over -12 to +2 dBm (5.3 fF at slow, 4.4 fF at
-fast, at -5 dBm), which against the 684 fF of the code's tank
-(C = Q_t / (w0 R_p), checked by adding 5 fF in an AC run) raises the centre
-by only 0.35 %. With the term omega_c = omega_0 / sqrt(1 + dC / C) in the
-model, error_db went from 1.04, 1.10, 0.70 dB to 1.28, 1.39, 0.97 dB, the
-band ripple from 2.59, 2.66, 2.32 dB to 3.07, 3.09, 2.11 dB, and the 28 GHz
-gain moved by at most 0.35 dB, so the gap is in height, not in a misplaced
-centre. The same probe read a drop of the pair's output conductance under
-drive of 0.45 to 0.6 mS at tt, against a net tank conductance of about
-5.2 mS with gm2 on, which would raise R_eff by about 10 % and fits a model
-that reads low at both points. That lead is not built.
-
-Three planted faults were tried before the one that the sign-off carries.
-Ten times the gm2 leg current pushed the check codes past oscillation (g0
-1.036 at tt, 1.089 at fast), but the core locked to the injected 3f and the
-model, which flags regen and finds the locked swing, still agreed within
-0.15 and 0.60 dB. Ten times the band1 leg moved error_db by 0.24 dB, and a
-vb1 reference resistor of 28.2 um instead of 18.2 um gave 1.09 dB, so
-neither would be caught. The planted fault gm2_gate_q feeds the Q channel's gm2
-gate filter from the gm1 master, in the schematic and the layout script
-alike. The Q channel's gm2 tail then carries 2.55 mA on every code, and the
-model, built from the I channel's runs, misses the Q output by 2.97, 3.18
-and 2.06 dB at tt, slow and fast.
+The planted fault gm2_gate_q feeds the Q channel's gm2 gate filter from the
+gm1 master, in the schematic and the layout script alike. The Q channel's
+gm2 tail then carries 2.55 mA on every code, and the model, built from the
+I channel's runs, misses the Q output by 2.36 dB at fast (``signoff sim``
+of the model bench on a patched copy, fast being the corner where the
+fault read least before). Three other model faults were tried before it
+and are not carried. Ten times the gm2 leg current pushed the check codes
+past oscillation (g0 1.036 at tt, 1.089 at fast), but the core locked to
+the injected 3f and the model, which flags regen and finds the locked
+swing, still agreed within 0.15 and 0.60 dB. Ten times the band1 leg moved
+error_db by 0.24 dB, and a vb1 reference resistor of 28.2 um instead of
+18.2 um gave 1.09 dB. Those three were tried on the earlier model at its
+single check point.
 
 Control logic
 -------------
@@ -1167,6 +1252,22 @@ Systematic I/Q phase of the tail straps
    channels every channel net of I extracts exactly as its Q twin, and the
    sink gates differ by 1.5 fF at most (``make pex``, read by a comparison
    of the extracted net totals).
+
+Model agreement judged near a code's centre
+   The model bench compared the model with the whole core at one point,
+   27.3 GHz and -7 dBm, 0.2 GHz from code 3's centre, and read 1.04, 1.10
+   and 0.70 dB. With the four check points the same model read 2.66 dB low
+   at 28 GHz and -5 dBm on code 3 and 2.36 dB low at 26.95 GHz and 0 dBm on
+   code 4 (``signoff sim`` of the model bench at tt). The model held each
+   code's AC centre at every level and compressed gm2 as a pair with a
+   constant tail, while the transistors' centre moves up by 0.3 to 0.8 %
+   with drive and their gm2 R falls only to 0.49 at -5 dBm, where the model
+   had it at 0.36. A centre moved by the gm1 pair's collector capacitance
+   alone (4.5 to 6.6 fF less under drive, 0.35 %) had been tried earlier
+   and made error_db worse, because the height stayed wrong. The bench now
+   judges four points, and the model takes the moved centre and the
+   compression together from the tank under drive (see the real-number
+   model).
 
 Design failures of the trap revision
 ------------------------------------

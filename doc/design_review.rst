@@ -282,3 +282,10 @@ bias block in the sign-off run that ``doc/design_notes.rst`` names.
        ``.ci/run`` with the model, the control logic's flow and four faults
        took 175.5 CPU-minutes on a clean clone of bef4ad6, within the
        180 CPU-minute budget.
+   * - 10
+     - The model was judged at one point near a code's centre.
+     - tt, 28 GHz, -5 dBm, code 3: 2.66 dB low.
+     - serious
+     - Four check points, and the tank's drive-dependent centre and gm2
+       compression from a run under drive.
+     - Row ``model_agreement``, 0.56 dB worst (make model-maps).

@@ -37,15 +37,15 @@ The extracted figures below were made by the `signoff run` of `.ci/run` on a cle
 | startup, both gm1 tails within 5 % | at most 1000 ns | 79 | 89 | 74 | 75 | 87 | 67 | met |
 | gm1_tail (the project's own row) | at least 5 mA | 5.82 | 5.50 | 6.11 | 5.82 | 5.49 | 6.10 | met |
 | suppression_stretch | at least 32 dB | 33.72 | 32.68 | 37.18 | 34.06 | 30.11 | 35.57 | missed at slow (stretch) |
-| model_agreement: model 3f amplitude against the transistors, 27.3 GHz, -7 dBm | at most 1.5 dB | | | | 1.04 | 1.10 | 0.70 | met (model bench) |
-| gain_ripple_stretch: the model's spread of best-code gain, 26 to 30 GHz | at most 2 dB | | | | 2.59 | 2.66 | 2.32 | missed (stretch, model bench) |
+| model_agreement: model 3f amplitude against the transistors, worst of 28 GHz at -5 dBm on the two codes nearest it and a point between codes near each band edge (-10 dBm at the top, 0 dBm at the bottom) | at most 1.5 dB | | | | 0.56 | 0.46 | 0.53 | met (model bench) |
+| gain_ripple_stretch: the model's spread of best-code gain, 26 to 30 GHz | at most 2 dB | | | | 4.22 | 4.64 | 2.69 | missed (stretch, model bench) |
 | logic_bench: failures of the control logic's load testbench | 0 | | | | 0 | | | met (ctrl_bench) |
 | logic_reset: X, Z or wrong outputs after 300 random resets | 0 | | | | 0 | | | met (ctrl_bench) |
 | logic_setup: worst setup slack, slow and fast library corners, 5 % derate | at least 0 ns | | | | 3.99 | | | met (ctrl_flow) |
 | logic_hold: worst hold slack, the same | at least 0 ns | | | | 0.18 | | | met (ctrl_flow) |
 | logic_route: violations left by the router | 0 | | | | 0 | | | met (ctrl_flow) |
 
-The clean-clone CI of bef4ad6, with the shorter transients, read every extracted figure above within 0.01 of the table (for example phase_error 4.66, 5.65 and 4.15 deg, flatness 4.85, 4.61 and 5.02 dB, power 20.70 mW), and the model and logic rows exactly as given. The model and logic rows come from their own benches run by hand on the same design (`make model-maps`, `make ctrl-bench` and `make ctrl-flow`, see the design notes). The logic rows have no analog corners: the flow times the slow and fast library corners in one run, and its tt column holds the worse of the two.
+The clean-clone CI of bef4ad6, with the shorter transients, read every extracted figure above within 0.01 of the table (for example phase_error 4.66, 5.65 and 4.15 deg, flatness 4.85, 4.61 and 5.02 dB, power 20.70 mW), and the logic rows exactly as given. The model and logic rows come from their own benches run by hand on the same circuits and layout (`make model-maps` on the present model, `make ctrl-bench` and `make ctrl-flow`, see the design notes). The logic rows have no analog corners: the flow times the slow and fast library corners in one run, and its tt column holds the worse of the two.
 
 The extracted core's I/Q phase without mismatch is 0.015, 0.018 and 0.028 deg at tt, slow and fast (the nominal runs of the function bench, worst of its three phase points), against the 0.3 deg that the mirror-symmetric wiring was meant to hold. The gain row misses at one point only: at slow, 29.5 GHz both candidate codes miss flatness, and the band bench keeps code 0, whose flatness misses by less, at 2.97 dB of gain; code 1 gives 9.45 dB there.
 
@@ -89,7 +89,7 @@ You need the IHP SG13G2 PDK, ngspice 45, Tcl 8.6 with tcltest, Magic, KLayout wi
 | `make trap-q12` | runs the band bench at tt, 26, 28 and 30 GHz with the trap inductor's Q at 28 GHz lowered from 20 to 12 | about 6 CPU-minutes |
 | `make bias-dc` | characterises he_bias alone at tt (`benches/bias_dc.spice`) | 20 seconds |
 | `make model` | builds the model's Verilator testbench once into `build/model/`, for the model bench of every corner (`make signoff` does it first) | 22 seconds |
-| `make model-maps` | runs the model bench at the three corners, writes `model/params_tt.txt` (the tt parameters that the control logic's testbench reads) and draws the model maps in `doc/figures/`; needs gnuplot | about 1.5 minutes on 8 cores, 4 CPU-minutes |
+| `make model-maps` | runs the model bench at the three corners, writes `model/params_tt.txt` (the tt parameters that the control logic's testbench reads) and draws the model maps in `doc/figures/`; needs gnuplot | about 2.5 minutes on 8 cores, 6.3 CPU-minutes |
 | `make ctrl-bench` | runs the control logic's load testbench around the model and its reset test in Icarus (`benches/ctrl_bench.sh`) | about 2 CPU-seconds |
 | `make ctrl-flow` | takes emmlox_ctrl through the stock OpenROAD flow for ihp-sg13g2 and times it at the slow and fast corners (`flow/ctrl_flow.sh`) | about 1.5 minutes, under 2 CPU-minutes |
 | `make plots` | draws the datasheet's figures in `doc/figures/` from a sign-off run folder (`PLOT_RUN`, by default `build/signoff/emmlox`, and `PLOT_LABEL` for the titles); needs gnuplot | about 1 second |
@@ -175,7 +175,7 @@ The benches are plain ngspice decks in `benches/`. `benches/lib.spice` holds the
 | ringdown | one code at its own centre, 0 dBm, input removed at 2 ns | `settle_ns` |
 | regen | AC of every code with qe_en at 0 and 1, and with the trap open | `loop_gain`, each code's loop gain and Q_eff, `trap_depth_db` |
 | bias | he_bias alone from zero supply, and the loop gain of each of its loops | `tail1_ma`, `startup_ns`, `phase_margin_deg` |
-| model | command bench (`benches/model.tcl`): block runs on the extracted core and bias block, the real-number model in Icarus and Verilator, one whole-core transient at 27.3 GHz and -7 dBm | `error_db`, `band_ripple_db`, the model's and the transistors' 3f amplitudes |
+| model | command bench (`benches/model.tcl`): block runs on the extracted core and bias block (the tank under drive among them), the real-number model in Icarus and Verilator, and whole-core transients at four check points: 28 GHz at -5 dBm on the two codes nearest it, -10 dBm between the two codes nearest the top band edge and 0 dBm between the two nearest the bottom edge | `error_db` (the worst point), `band_ripple_db`, each point's error, code and the model's and the transistors' 3f amplitudes |
 | ctrl_bench | command bench (`benches/ctrl_bench.sh`), no corners: emmlox_ctrl with the model in Icarus, every word loaded and checked, and 300 random resets | `failures`, `unknown_outputs` |
 | ctrl_flow | command bench (`flow/ctrl_flow.sh`), no corners: emmlox_ctrl through the stock OpenROAD flow for ihp-sg13g2, then OpenSTA at the slow and fast library corners with a 5 % derate | `setup_slack_ns`, `hold_slack_ns`, `route_violations` |
 | core_ac | the extracted core, code 0 and code 7 by AC (drawn-core configuration) | `fmax_ghz`, `fmin_ghz` |
