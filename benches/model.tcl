@@ -269,6 +269,22 @@ proc model::drive_block {} {
     return $table
 }
 
+# Run the whole core at a list of points, one record each
+# Each point is a label, a code, an output frequency and a level, and its
+# record goes to NAME_LABEL.txt.
+proc model::core_runs {name points} {
+    variable point_stop
+    set runs ""
+    foreach point $points {
+        lassign $point label code fout level
+        append runs "echo \"model: whole core, $name $label, code $code at $fout Hz and $level dBm\"\n"
+        append runs "alterparam fdrive = [expr {$fout/3.0}]\nalterparam code = $code\nalterparam p1 = $level\nreset\n"
+        append runs "tran 0.5p $point_stop 0 0.5p\nwrdata ${name}_$label.txt in_i in_q out_i out_q\n"
+    }
+    deck model_point.spice $name [list @RUNS@ $runs]
+    spice $name
+}
+
 # Tank under drive: large-signal centre and gm2 R of one code
 # The whole core runs at the code's AC centre. Its 3f output over the switched
 # pair's 3f current from the held-tank runs at the same level is the tank's
@@ -277,21 +293,13 @@ proc model::drive_block {} {
 proc model::loaded_block {tank drive} {
     variable check_fout
     variable loaded_levels
-    variable point_stop
     variable point_periods
     variable pi
     set code [nearest_code $tank $check_fout]
     set values [dict get $tank codes $code]
     set frequency [dict get $values centre]
     progress [format "tank under drive: code %d at its centre, %.3f GHz, %s dBm" $code [expr {$frequency/1e9}] [join $loaded_levels {, }]]
-    set runs ""
-    foreach level $loaded_levels {
-        append runs "echo \"model: tank under drive, code $code at $level dBm\"\n"
-        append runs "alterparam fdrive = [expr {$frequency/3.0}]\nalterparam code = $code\nalterparam p1 = $level\nreset\n"
-        append runs "tran 0.5p $point_stop 0 0.5p\nwrdata loaded_$level.txt in_i in_q out_i out_q\n"
-    }
-    deck model_point.spice loaded [list @RUNS@ $runs]
-    spice loaded
+    core_runs loaded [lmap level $loaded_levels {list $level $code $frequency $level}]
 
     set r_p [dict get $values r_plain]
     set q_t [dict get $values q_plain]
@@ -563,17 +571,8 @@ proc model::check_points {tank} {
 
 # Whole-core transients at the check points, both channels' 3f outputs
 proc model::whole_core {points} {
-    variable point_stop
     variable point_periods
-    set runs ""
-    foreach point $points {
-        lassign $point label code fout level
-        append runs "echo \"model: whole core, $label, code $code at $fout Hz and $level dBm\"\n"
-        append runs "alterparam fdrive = [expr {$fout/3.0}]\nalterparam code = $code\nalterparam p1 = $level\nreset\n"
-        append runs "tran 0.5p $point_stop 0 0.5p\nwrdata point_$label.txt in_i in_q out_i out_q\n"
-    }
-    deck model_point.spice point [list @RUNS@ $runs]
-    spice point
+    core_runs point $points
     set measured {}
     foreach point $points {
         lassign $point label code fout level

@@ -1,4 +1,4 @@
-Emmlox model bench: the whole core at the check points
+Emmlox model bench: the whole core at given points
 .include @HEADER@
 .include @CELLS@
 .include @ROOT@/benches/lib.spice

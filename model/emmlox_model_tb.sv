@@ -1,4 +1,4 @@
-// Emmlox model maps and check point
+// Emmlox model maps and check points
 
 `timescale 1ps/1fs
 
