@@ -11,8 +11,9 @@ schematic, which carries wire loads estimated from the extraction. A figure
 that names no other run comes from the sign-off run: the ``signoff run``
 that ``.ci/run`` made on a clean clone of commit f1cc3c0, whose circuits
 and layout are those of the present design. The clean-clone run of bef4ad6,
-with the model, the control logic and the shorter transients, read the same
-transistor figures within 0.01. The trials
+with the model, the control logic and the shorter transients, and that of
+8ebe0e4, with the present model, read the same transistor figures within
+0.01. The trials
 of earlier sections ran on the schematic of their time, as each says.
 
 Budget equations
@@ -1001,14 +1002,20 @@ holds k within 1 % under drive (0.547 to 0.552 from -12 to +2 dBm, code 3
 at tt, hand runs of the model bench's point deck with the base and tail
 nodes saved), while its tail node swings from 0.26 to 0.33 V at -5 dBm, so
 the constant tail of G is the likely cause. It was not measured further.
-dC and s are taken from the
-tank under drive: the whole core at the AC centre of the code nearest
-28 GHz, at -8.5 and -1.5 dBm. There the 3f output over the held-tank 3f
-current at the same level is the impedance under drive,
+
+dC and s are taken from the tank under drive: the whole core at the AC
+centre of the code nearest 28 GHz, at -8.5 and -1.5 dBm. There the 3f
+output over the held-tank 3f current at the same level is the impedance
+under drive,
 
    Z = R_eff / (1 + j Q_eff d),  d = f / f_c - f_c / f,  Q_eff / Q_t = R_eff / R_p,
 
 so its magnitude and phase give R_eff, hence g, and the moved centre f_c.
+The held-tank current is read at a 9.33 GHz drive, while the loaded code's
+centre asks for about 9.17 to 9.19 GHz. At tt and -8.5 dBm a held-tank run
+at 9.17 GHz read I3 0.1 % lower and 0.1 deg later than the one at 9.33 GHz
+(hand runs of the model bench's held-tank deck), which moves the centre by
+under 0.01 %.
 At each point s is where G gives that g, and dC = C ((f_0 / f_c)^2 - 1).
 Between the points both run straight in swing. dC starts from zero at zero
 swing and keeps its last slope past the last point, and s holds its end
@@ -1142,9 +1149,8 @@ core's pins, where the input's capacitance lowers it to 0.068 V at 28 GHz
 The planted fault gm2_gate_q feeds the Q channel's gm2 gate filter from the
 gm1 master, in the schematic and the layout script alike. The Q channel's
 gm2 tail then carries 2.55 mA on every code, and the model, built from the
-I channel's runs, misses the Q output by 2.36 dB at fast (``signoff sim``
-of the model bench on a patched copy, fast being the corner where the
-fault read least before). Three other model faults were tried before it
+I channel's runs, misses the Q output by 2.47 to 2.93 dB over the three
+corners, worst at slow (fault check of the clean-clone CI of 8ebe0e4). Three other model faults were tried before it
 and are not carried. Ten times the gm2 leg current pushed the check codes
 past oscillation (g0 1.036 at tt, 1.089 at fast), but the core locked to
 the injected 3f and the model, which flags regen and finds the locked
@@ -1175,7 +1181,8 @@ its output), the worst hold slack 0.18 ns (fast corner, inside the shift
 register), the router left no violation, and the flow took 78 s of user and
 20 s of system CPU. ``make ctrl-bench`` gave 0 failures and 0 unknown
 outputs with the model and ``model/params_tt.txt``; with the planted fault
-ctrl_load_edge applied to a copy, the load bench counted 84 failures.
+ctrl_load_edge applied to a copy, the load bench counted 84 failures with
+the earlier model and 82 with the present one (clean-clone CI of 8ebe0e4).
 
 Known limits
 ------------
@@ -1588,6 +1595,17 @@ clean clone of commit bef4ad6 took 26.3 minutes and 175.5 CPU-minutes
 machine otherwise idle. The spec check ran for 1323 s and the faults for
 127 s. The earlier spread of 16 CPU-minutes between runs of one design
 means that a run on a busier machine can still reach the budget.
+
+With the model bench's four check points and its tank under drive, the
+whole ``.ci/run`` on a clean clone of commit 8ebe0e4 took 24.8 minutes and
+151.3 CPU-minutes (150.0 user and 1.2 system), measured the same way. The
+spec check ran for 1124 s and the faults for 257 s, because the planted
+fault gm2_gate_q reruns the model bench at every corner. In that run the
+model bench's steps added up to 98, 111 and 108 s of CPU at tt, slow and
+fast, against 67 s at tt for the single check point before (``signoff
+sim`` of the model bench at tt on the same machine, before the change). The
+run did more work than the one of bef4ad6 in 24 fewer CPU-minutes, so the
+spread between runs, not the model bench, decides the margin.
 
 KLU as the solver gave the same figures on single runs and saved about 10 %,
 but 5 of the 48 mismatch samples then failed their transient operating point

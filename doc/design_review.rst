@@ -280,7 +280,7 @@ bias block in the sign-off run that ``doc/design_notes.rst`` names.
        with each multi-finger MOS as one device.
      - Each bench's CPU time in the design notes and the README. The whole
        ``.ci/run`` with the model, the control logic's flow and four faults
-       took 175.5 CPU-minutes on a clean clone of bef4ad6, within the
+       took 151.3 CPU-minutes on a clean clone of 8ebe0e4, within the
        180 CPU-minute budget.
    * - 10
      - The model was judged at one point near a code's centre.

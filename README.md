@@ -45,7 +45,7 @@ The extracted figures below were made by the `signoff run` of `.ci/run` on a cle
 | logic_hold: worst hold slack, the same | at least 0 ns | | | | 0.18 | | | met (ctrl_flow) |
 | logic_route: violations left by the router | 0 | | | | 0 | | | met (ctrl_flow) |
 
-The clean-clone CI of bef4ad6, with the shorter transients, read every extracted figure above within 0.01 of the table (for example phase_error 4.66, 5.65 and 4.15 deg, flatness 4.85, 4.61 and 5.02 dB, power 20.70 mW), and the logic rows exactly as given. The model and logic rows come from their own benches run by hand on the same circuits and layout (`make model-maps` on the present model, `make ctrl-bench` and `make ctrl-flow`, see the design notes). The logic rows have no analog corners: the flow times the slow and fast library corners in one run, and its tt column holds the worse of the two.
+The clean-clone CI of 8ebe0e4, with the shorter transients and the present model, read every extracted figure above within 0.01 of the table (for example phase_error 4.66, 5.65 and 4.15 deg, flatness 4.85, 4.61 and 5.02 dB, power 20.70 mW), and the model and logic rows exactly as given. The model and logic rows were first made by their own benches run by hand on the same circuits and layout (`make model-maps`, `make ctrl-bench` and `make ctrl-flow`, see the design notes). The logic rows have no analog corners: the flow times the slow and fast library corners in one run, and its tt column holds the worse of the two.
 
 The extracted core's I/Q phase without mismatch is 0.015, 0.018 and 0.028 deg at tt, slow and fast (the nominal runs of the function bench, worst of its three phase points), against the 0.3 deg that the mirror-symmetric wiring was meant to hold. The gain row misses at one point only: at slow, 29.5 GHz both candidate codes miss flatness, and the band bench keeps code 0, whose flatness misses by less, at 2.97 dB of gain; code 1 gives 9.45 dB there.
 
@@ -80,7 +80,7 @@ You need the IHP SG13G2 PDK, ngspice 45, Tcl 8.6 with tcltest, Magic, KLayout wi
 | `make pex` | extracts the drawn core and bias block with `signoff extract` and writes their simulation netlists, `build/layout/emmlox_core_pex.spice` and `build/layout/he_bias_pex.spice` (`layout/pex_netlist.py`) | 30 seconds |
 | `make layout-plot` | redraws `doc/figures/layout.png` from the built GDS | 10 seconds |
 | `make test` | runs `make unit`, `make signoff` and `make pending`, as CI does | that of `make signoff` |
-| `make signoff` | builds the layout and its simulation netlists, then runs `signoff run` on `signoff/emmlox_core.toml` (DRC, LVS, extraction and the drawn core's rows) and on `signoff/emmlox.toml` (every locked row at every corner on the extracted core, with the mismatch samples, the model, the control logic's benches and flow, and the four planted faults) | 26 minutes on 8 cores, 175 CPU-minutes |
+| `make signoff` | builds the layout and its simulation netlists, then runs `signoff run` on `signoff/emmlox_core.toml` (DRC, LVS, extraction and the drawn core's rows) and on `signoff/emmlox.toml` (every locked row at every corner on the extracted core, with the mismatch samples, the model, the control logic's benches and flow, and the four planted faults) | 25 minutes on 8 cores, 151 CPU-minutes |
 | `make pending` | prints `signoff/pending` | instant |
 | `make mismatch` | runs the function bench at tt with 16 mismatch samples, on the extracted core | 22 to 36 CPU-minutes (two runs, on a lightly and a heavily loaded machine) |
 | `make schematic` | runs every bench at the three corners without mismatch on the schematic with estimated wire loads (`runs/schematic.toml`), for the schematic column of the results | about 30 minutes on the 8-core machine while other runs shared it |
@@ -125,18 +125,18 @@ At each corner it runs the bias bench for he_bias, the regen bench for he_regen,
 
 ### Planted faults
 
-Each configuration carries deliberate slips, four in all (figures from the clean-clone CI of bef4ad6), that its fault check applies to a copy of the project, one at a time. The check passes only when the slip turns a passing item into a failing one. The patches are in `tests/cases/faults/`.
+Each configuration carries deliberate slips, four in all (figures from the clean-clone CI of 8ebe0e4), that its fault check applies to a copy of the project, one at a time. The check passes only when the slip turns a passing item into a failing one. The patches are in `tests/cases/faults/`.
 
 | fault | configuration | the slip | caught by |
 |---|---|---|---|
 | bias_compensation | `signoff/emmlox.toml` | he_bias's VBE-loop compensation capacitor typed 2.6 um instead of 26 um, in the schematic and in the layout script alike, so that LVS still matches and the extracted bias block carries the slip | row bias_stability (-37.1 deg at slow) |
 | layout_npn_pitch | `signoff/emmlox_core.toml` | the channels' npn pitch typed 7.0 um instead of 8.0 um | DRC (pSD.b, 44 errors) |
-| gm2_gate_q | `signoff/emmlox.toml` | the Q channel's gm2 gate filter fed from the gm1 master instead of the gm2 master, in the schematic and the layout script alike, so that the Q channel's gm2 tail carries 2.55 mA on every code | row model_agreement (3.18 dB at slow) |
-| ctrl_load_edge | `signoff/emmlox.toml` | emmlox_ctrl's output register loads on the falling edge of sclk | row logic_bench (84 failures) |
+| gm2_gate_q | `signoff/emmlox.toml` | the Q channel's gm2 gate filter fed from the gm1 master instead of the gm2 master, in the schematic and the layout script alike, so that the Q channel's gm2 tail carries 2.55 mA on every code | row model_agreement (2.93 dB at slow, 2.47 dB at least) |
+| ctrl_load_edge | `signoff/emmlox.toml` | emmlox_ctrl's output register loads on the falling edge of sclk | row logic_bench (82 failures) |
 
 ### Continuous integration
 
-`.ci/run` installs the Debian packages it uses, checks for the tools that come with the machine (ngspice, Magic, KLayout, signoff, Icarus, Verilator, Yosys, OpenROAD and OpenSTA), the PDK, the flow under `$FLOW_HOME` and a Python with the klayout module (`$PYTHON_EXE`), and runs `make test`: the unit tests, the layout build, both sign-off configurations and the pending list. On a clean clone of commit bef4ad6 (whose later commits change documents only) it took 26.3 minutes on the 8-core machine and 175.5 CPU-minutes (user and system time of `.ci/run`, measured by `time` with the machine otherwise idle), within the 180 CPU-minute budget that lets a 2-core machine finish inside CI's 120 minutes. Earlier clean-clone runs of one design spread by up to 16 CPU-minutes, so that margin is thin.
+`.ci/run` installs the Debian packages it uses, checks for the tools that come with the machine (ngspice, Magic, KLayout, signoff, Icarus, Verilator, Yosys, OpenROAD and OpenSTA), the PDK, the flow under `$FLOW_HOME` and a Python with the klayout module (`$PYTHON_EXE`), and runs `make test`: the unit tests, the layout build, both sign-off configurations and the pending list. On a clean clone of commit 8ebe0e4 it took 24.8 minutes on the 8-core machine and 151.3 CPU-minutes (user and system time of `.ci/run`, measured by `time` with the machine otherwise idle), within the 180 CPU-minute budget that lets a 2-core machine finish inside CI's 120 minutes. The same design without the model bench's four check points and tank under drive took 175.5 CPU-minutes on the clean clone of bef4ad6, so runs of one design on this machine spread by tens of CPU-minutes, and the margin is not certain.
 
 ## Blocks
 
