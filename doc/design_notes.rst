@@ -1605,7 +1605,10 @@ model bench's steps added up to 98, 111 and 108 s of CPU at tt, slow and
 fast, against 67 s at tt for the single check point before (``signoff
 sim`` of the model bench at tt on the same machine, before the change). The
 run did more work than the one of bef4ad6 in 24 fewer CPU-minutes, so the
-spread between runs, not the model bench, decides the margin.
+spread between runs, not the model bench, decides the margin. A second
+clean-clone run, of d0774df, which differs only in how the model bench
+writes its decks, gave identical figures in 26.0 minutes and
+161.7 CPU-minutes.
 
 KLU as the solver gave the same figures on single runs and saved about 10 %,
 but 5 of the 48 mismatch samples then failed their transient operating point

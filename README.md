@@ -136,7 +136,7 @@ Each configuration carries deliberate slips, four in all (figures from the clean
 
 ### Continuous integration
 
-`.ci/run` installs the Debian packages it uses, checks for the tools that come with the machine (ngspice, Magic, KLayout, signoff, Icarus, Verilator, Yosys, OpenROAD and OpenSTA), the PDK, the flow under `$FLOW_HOME` and a Python with the klayout module (`$PYTHON_EXE`), and runs `make test`: the unit tests, the layout build, both sign-off configurations and the pending list. On a clean clone of commit 8ebe0e4 it took 24.8 minutes on the 8-core machine and 151.3 CPU-minutes (user and system time of `.ci/run`, measured by `time` with the machine otherwise idle), within the 180 CPU-minute budget that lets a 2-core machine finish inside CI's 120 minutes. The same design without the model bench's four check points and tank under drive took 175.5 CPU-minutes on the clean clone of bef4ad6, so runs of one design on this machine spread by tens of CPU-minutes, and the margin is not certain.
+`.ci/run` installs the Debian packages it uses, checks for the tools that come with the machine (ngspice, Magic, KLayout, signoff, Icarus, Verilator, Yosys, OpenROAD and OpenSTA), the PDK, the flow under `$FLOW_HOME` and a Python with the klayout module (`$PYTHON_EXE`), and runs `make test`: the unit tests, the layout build, both sign-off configurations and the pending list. On a clean clone of commit 8ebe0e4 it took 24.8 minutes on the 8-core machine and 151.3 CPU-minutes (user and system time of `.ci/run`, measured by `time` with the machine otherwise idle), within the 180 CPU-minute budget that lets a 2-core machine finish inside CI's 120 minutes. A second clean-clone run, of d0774df (the same benches with the model bench's deck writing shared, and later commits that change documents only), gave identical figures in 26.0 minutes and 161.7 CPU-minutes. The same design without the model bench's four check points and tank under drive took 175.5 CPU-minutes on the clean clone of bef4ad6, so runs of one design on this machine spread by tens of CPU-minutes, and the margin is not certain.
 
 ## Blocks
 
