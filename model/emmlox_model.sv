@@ -340,9 +340,11 @@ module emmlox_model #(parameter string PARAMS = "model/params_tt.txt") (
   endfunction
 
   // Solve the 3f swing as a fixed point of the compressed gm2
-  // a3 = I3 |Z(g(a3))|. The left side rises and the right side falls with
-  // the swing, so bisection finds the one crossing. A code with g >= 1 is
-  // searched above the swing where gm2 R falls to 1.
+  // a3 = I3 |Z(a3)|, where the swing sets both g and the centre. The right
+  // side can rise with the swing where the centre moves towards f, but far
+  // more slowly than the left side, so bisection between zero and a swing
+  // past the crossing finds it. Uniqueness is not proven. A code with g >= 1
+  // is searched above the swing where gm2 R falls to 1.
   function automatic real solve_swing(input int code, input bit enhanced, input real frequency, input real current);
     real low, high, middle;
     low = 0.0;
