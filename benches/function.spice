@@ -183,6 +183,22 @@ foreach code $transients
   wrdata wave_code{$code}.txt in_i in_q out_i out_q i_supply i_vcc i_tank i_trap i_ptat
 end
 
+* run 0 dBm on the hungriest code for the power at full drive
+* The gm1 tails draw most at the top of the input range.
+if $witness <= 1e-9
+  echo "function: transient on code $hungriest at 28 GHz and 0 dBm, power at full drive"
+  alterparam p1 = 0
+  alterparam code = $hungriest
+  reset
+  tran 0.5p 1.5n 0 0.5p
+  let i_vcc = -i(vvcc)
+  let i_tank = -i(vtank)
+  let i_trap = -i(vtrap)
+  let i_ptat = -i(vref)
+  let i_supply = i_vcc + i_tank + i_trap + i_ptat
+  wrdata wave_full_drive.txt in_i in_q out_i out_q i_supply i_vcc i_tank i_trap i_ptat
+end
+
 * run -10 dBm on the code nearest 30 GHz for the phase
 * once at its own centre, once halfway to the next nearest code's centre
 alterparam p1 = -10

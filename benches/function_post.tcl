@@ -31,6 +31,14 @@ post::guard {
         foreach part {vcc tank trap ptat} {
             lappend power_figures power_${part}_mw [expr {$vdd * [post::mean $power_path $f0 i_$part] * 1e3}]
         }
+
+        # Read the same power at 0 dBm, the top of the input range
+        set full_path [post::path wave_full_drive.txt]
+        lappend power_figures power_full_drive_mw \
+            [dict get [harmonics::measure $f0 $post::periods "" $vdd [list $full_path]] power_mw]
+        foreach part {vcc tank} {
+            lappend power_figures power_full_drive_${part}_mw [expr {$vdd * [post::mean $full_path $f0 i_$part] * 1e3}]
+        }
     }
 
     # Measure the phase error at -10 dBm near 30 GHz
