@@ -160,8 +160,10 @@ foreach code $transients
 
   * The figures come from the last 6 periods. Against the last 9 periods
   * of a 2.5 ns record they move by 0.006 dB and 0.009 deg at most, so
-  * 2.2 ns is enough. The power needs only the settled supply current, so
-  * a transient on the hungriest code alone stops at 1.5 ns.
+  * 2.2 ns is enough. A transient on the hungriest code alone stops at
+  * 1.5 ns. Its power lies above the settled figure, because the gm1 sink
+  * gates settle over about 100 ns after the drive starts, and a settled
+  * run would cost minutes.
   set stop = 2.2n
   set candidate = 0
   foreach other $candidates

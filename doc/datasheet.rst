@@ -263,10 +263,15 @@ flatness limits. The function bench keeps the one with the higher gain
 instead, so the two benches can choose different codes at one frequency
 (code 3 and code 2 at tt, 28 GHz).
 
-Both channels draw 20.71 mW at tt on code 7, the hungriest code, with input
-applied (function bench, same run). Of this, 20.30 mW is the tank inductor
-current, 0.35 mW the vcc pin, 0.06 mW the PTAT reference and 0.003 mW the
-trap inductors. The bias block alone draws 0.23 mA at tt (bias bench on the
+Both channels draw 20.71 mW at tt on code 7, the hungriest code, at 28 GHz
+and -5 dBm (function bench, same run). Of this, 20.30 mW is the tank
+inductor current, 0.35 mW the vcc pin, 0.06 mW the PTAT reference and
+0.003 mW the trap inductors. At 0 dBm the same bench reads 21.89 mW, over
+the 21 mW limit (``signoff sim`` function at tt of 66f73f4), because the gm1
+tail current rises with the drive. It reads 0.9 to 1.5 ns after the drive
+starts, while the sink gates still settle, and a 100 ns study run at tt
+settles near 20.9 mW (``runs/power_attempts.md``). The row power_full_drive
+stays pending. The bias block alone draws 0.23 mA at tt (bias bench on the
 extracted bias block, same run).
 
 Results
@@ -343,7 +348,7 @@ specification sets no typical values, so the Typ column is empty.
      - 11.70
      - 9.76 / 9.93 / 9.79
      - met
-   * - power: both channels, hungriest code, input applied
+   * - power: both channels, hungriest code, 28 GHz, -5 dBm
      -
      -
      - 21
@@ -356,6 +361,19 @@ specification sets no typical values, so the Typ column is empty.
      -
      - not modelled
      - met
+   * - power_full_drive: the same at 0 dBm (the project's own row)
+     -
+     -
+     - 21
+     - mW
+     -
+     -
+     -
+     - 21.89
+     -
+     -
+     - not modelled
+     - missed, signoff sim of 66f73f4
    * - phase_error: I/Q phase error at 3f, 16 mismatch samples per corner
      -
      -

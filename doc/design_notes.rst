@@ -81,6 +81,20 @@ Stability
    The bias block holds the degenerated value instead, and the band legs hold
    g flat over the codes.
 
+Supply power
+   Both channels draw P = vdd (2 I_1(a) + 2 I_2(code) + I_bias), where
+   I_2 grows with the code and code 7 draws most. The gm1 tail I_1 follows
+   the drive, because the pair's emitters follow the higher base and lift
+   the tail node by up to 2a/pi, a being the fundamental's peak at each
+   base. The sink's output resistance r_o turns
+   that rise dV into a lasting dI = dV / r_o, and its gate-drain
+   capacitance lifts its gate by C_gd dV / C_G when the drive starts, which
+   decays with a tau of the order of (1/g_m,master + R_f/2) C_G,total, R_f
+   being the 5 kohm gate filter resistor. At tt on code 7 and
+   0 dBm, dV = 0.116 V, dI = 0.48 mA per sink (8 %), the gate rises by
+   7 mV and tau is about 20 ns, so a reading 1.5 ns after the drive starts
+   lies about 1 mW above the settled power.
+
 Operating point at typical
 --------------------------
 
@@ -1482,6 +1496,24 @@ Power above the limit on code 7
    With gm2 steps of 0.16 mA the function bench read 19.7 mW on code 3 and
    21.13 mW on code 7 (``signoff sim`` at tt). The step was cut to 0.14 mA,
    which gave 20.82 mW on code 7 in the first cut's ``signoff run``.
+
+Power at full drive
+   The function bench read the power at -5 dBm only, where it met with
+   20.70 mW. At 0 dBm on code 7 it reads 21.89 mW (``signoff sim`` function
+   at tt of 66f73f4), 0.9 to 1.5 ns after the drive starts. Study runs with
+   the four sinks' currents read (``runs/power_attempts.md``) showed the
+   cause: the drive lifts the gm1 tail nodes by 0.116 V, which raises each
+   sink by 0.48 mA through its output conductance and, for about 20 ns, by a
+   further 0.43 mA through its gate, which the gate-drain capacitance lifts
+   by 7 mV. A 100 ns run settles near 20.9 mW. The same settling lowers the
+   0 dBm gain by 0.26 to 0.30 dB between 2 and 30 ns at slow. A servo on
+   the gm1 master's drain alone left the reading at 21.79 mW, because it
+   acts only as fast as the gates settle. With 4 pF sink gate capacitors it
+   read 21.17 mW, a 6 % lower tail without the servo read 21.10 mW and cost
+   0.26 dB of gain at slow, 29.5 GHz, and the servo with the capacitors and a
+   2 % lower tail read 20.89 mW with the gain within 0.03 dB. That last
+   circuit exists only on a copy of the extracted netlist, so the row stays
+   pending until it is drawn and run at every corner.
 
 Flatness over the input range
    The 3f output rose from 0.14 V at -10 dBm to 0.25 V at 0 dBm at 28 GHz, a

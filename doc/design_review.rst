@@ -289,3 +289,10 @@ bias block in the sign-off run that ``doc/design_notes.rst`` names.
      - Four check points, and the tank's drive-dependent centre and gm2
        compression from a run under drive.
      - Row ``model_agreement``, 0.56 dB worst (make model-maps).
+   * - 11
+     - The power was read at -5 dBm only.
+     - tt, code 7, 28 GHz, 0 dBm: 21.89 mW.
+     - minor
+     - None drawn yet. The gm1 tail follows the drive, and four attempts on
+       copies are recorded.
+     - Row ``power_full_drive``, pending (``runs/power_attempts.md``).

@@ -26,7 +26,8 @@ The extracted figures below were made by the `signoff run` of `.ci/run` on a cle
 |---|---|---|---|---|---|---|---|---|
 | function_typical: 3f gain, 28 GHz, -5 dBm | at least 3 dB | 11.17 | | | 11.64 | | | met |
 | function: the same at every corner | at least 3 dB | 11.17 | 10.90 | 11.52 | 11.64 | 11.48 | 11.70 | met |
-| power, both channels, hungriest code with input applied | at most 21 mW | 20.88 | | | 20.71 | | | met |
+| power, both channels, hungriest code, 28 GHz, -5 dBm | at most 21 mW | 20.88 | | | 20.71 | | | met |
+| power_full_drive (the project's own row): the same at 0 dBm | at most 21 mW | | | | 21.89 | | | missed (signoff sim of 66f73f4) |
 | phase_error, 16 mismatch samples per corner | at most 3 deg | no samples | no samples | no samples | 4.65 | 5.64 | 4.15 | missed, 12 of 48 over |
 | gain_3f, worst of 26 to 30 GHz and -10 to 0 dBm | at least 3 dB | 4.12 | 4.39 | 5.98 | 4.05 | 2.97 | 4.71 | missed at slow, 29.5 GHz |
 | suppression, worst of the same | at least 25 dB | 33.72 | 32.68 | 37.18 | 34.06 | 30.11 | 35.57 | met |
@@ -64,7 +65,7 @@ The plot shows the band bench's gain from the same run, the worst over -10, -5 a
 
 ![The drawn core, I channel left and Q channel right of the shared bias](doc/figures/layout.png)
 
-In the same run, on the extracted core at tt, the hungriest code (code 7) draws 20.71 mW with input applied, of which 20.30 mW is the tank inductor current, 0.35 mW the vcc pin, 0.06 mW the PTAT reference and 0.003 mW the trap inductors.
+In the same run, on the extracted core at tt, the hungriest code (code 7) draws 20.71 mW at 28 GHz and -5 dBm, of which 20.30 mW is the tank inductor current, 0.35 mW the vcc pin, 0.06 mW the PTAT reference and 0.003 mW the trap inductors. At 0 dBm the function bench reads 21.89 mW, over the limit, 1.5 ns after the drive starts. The gm1 tail current rises with the drive and its sink gates settle over about 100 ns, after which a study run reads about 20.9 mW (`runs/power_attempts.md`).
 
 The rows not met, and the parts not built yet, are listed in `signoff/pending`, which `make test` prints. The reasons and the trials behind them are in `doc/design_notes.rst`, and the review findings with the runs that cover them are in `doc/design_review.rst`.
 
@@ -170,7 +171,7 @@ The benches are plain ngspice decks in `benches/`. `benches/lib.spice` holds the
 
 | bench | what it runs | figures |
 |---|---|---|
-| function | AC of the eight codes; 28 GHz, -5 dBm on the code nearest 28 GHz (and its neighbour when 28 GHz lies more than a quarter of the local code step away); -10 dBm at the centre of the code nearest 30 GHz and halfway to the next; 28 GHz on the hungriest code for the power | `gain_3f_db`, `power_mw`, `phase_error_deg`, and their parts |
+| function | AC of the eight codes; 28 GHz, -5 dBm on the code nearest 28 GHz (and its neighbour when 28 GHz lies more than a quarter of the local code step away); -10 dBm at the centre of the code nearest 30 GHz and halfway to the next; 28 GHz at -5 and 0 dBm on the hungriest code for the power | `gain_3f_db`, `power_mw`, `power_full_drive_mw`, `phase_error_deg`, and their parts |
 | band | AC of the eight codes, then -10, -5 and 0 dBm at `fout` on the nearest code, or on both candidates, keeping the larger worst margin over gain and flatness | `gain_3f_db`, `suppression_db`, `flatness_db`, `band_code`, `vbc_max_v` |
 | ringdown | one code at its own centre, 0 dBm, input removed at 2 ns | `settle_ns` |
 | regen | AC of every code with qe_en at 0 and 1, and with the trap open | `loop_gain`, each code's loop gain and Q_eff, `trap_depth_db` |
