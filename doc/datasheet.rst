@@ -652,8 +652,8 @@ project's own.
 Rows not met
 ------------
 
-Three rows of the specification miss on the extracted core, and two
-stretch rows miss. The model and logic rows are met. The figures are from the signoff run on the extracted core,
+Three rows of the specification and the project's power_full_drive row
+miss on the extracted core, and two stretch rows miss. The model and logic rows are met. The figures are from the signoff run on the extracted core,
 clean-clone CI of f1cc3c0, unless the table names another run.
 
 .. list-table::
@@ -676,12 +676,22 @@ clean-clone CI of f1cc3c0, unless the table names another run.
      - at least 3 dB
      - 2.97 dB at slow, 29.5 GHz on code 0, which the band bench keeps
        because both candidate codes miss flatness there
-     - 9.45 dB on code 1 at the same point. Every other point meets.
+     - 9.45 dB on code 1 at the same point. Every other point meets, as
+       the bench reads 0 dBm 2.2 ns after the drive starts. Study runs of
+       30 ns read 0.26 to 0.30 dB less at slow, 26 and 29.5 GHz, once the
+       gm1 tail has settled (``runs/power_attempts.md``).
    * - flatness
      - at most 4 dB
      - 5.02 dB at fast, 30 GHz. All 27 points exceed 4 dB.
      - 4.05 dB at slow, 26.5 GHz. Trials A to O of the design notes moved
        the spread by at most 0.7 dB.
+   * - power_full_drive (the project's own row)
+     - at most 21 mW
+     - 21.89 mW at tt on code 7, 28 GHz, 0 dBm, read 0.9 to 1.5 ns after
+       the drive starts (``signoff sim`` function at tt of 66f73f4)
+     - 20.89 mW with a servo on the gm1 master's drain, 4 pF sink gate
+       capacitors and a 2 % lower tail, on a copy of the extracted netlist
+       only. A 100 ns study run of the present core settles near 20.9 mW.
    * - suppression_stretch (stretch, gates nothing)
      - at least 32 dB
      - 30.11 dB at slow, 29.5 GHz on code 0
