@@ -465,7 +465,8 @@ specification sets no typical values, so the Typ column is empty.
      - 0.60
      - not modelled
      - met
-   * - bias_stability: worst phase margin of the bias loops
+   * - bias_stability: worst phase margin of the bias loops, bias block
+       alone on the bias bench
      - 45
      -
      -
@@ -478,7 +479,9 @@ specification sets no typical values, so the Typ column is empty.
      - 69.1
      - not modelled
      - met
-   * - startup: bias from zero supply until both gm1 tails are within 5 %
+   * - startup: bias block alone on the bias bench (tail drains held at
+       0.25 V, vb1 loaded by an ideal 30 uA sink), from zero supply until
+       both gm1 tails are within 5 %
      -
      -
      - 1000
@@ -610,6 +613,12 @@ input's capacitance lowers the 3f voltage by 1.35 dB at 28 GHz. So at equal
 output the model's gain reads about 1.35 dB under the transistors', and its
 3f amplitude, which the model_agreement row judges, reads within 0.56 dB of
 theirs at the four check points (design notes, real-number model).
+
+The startup and bias_stability rows come from the bias block alone on the
+bias bench, with the four tail drains held at 0.25 V and vb1 loaded by an
+ideal 30 uA sink. In the whole core the input pairs and their terminations
+also load vb1, so the gm1 tails settle more slowly there, and no bench times
+the whole core's start-up.
 
 The drawn core has its own sign-off, ``signoff/emmlox_core.toml``, which ran
 in the same CI run of f1cc3c0 and ended SIGNOFF PASS. Its rows are the

@@ -34,8 +34,8 @@ The extracted figures below were made by the `signoff run` of `.ci/run` on a cle
 | flatness, worst of 26 to 30 GHz | at most 4 dB | 4.68 | 5.42 | 4.67 | 4.84 | 4.60 | 5.02 | missed, 27 of 27 over |
 | ringdown, worst code | at most 5 ns | 1.77 | 1.71 | 1.89 | 1.72 | 1.65 | 1.82 | met |
 | stability, small-signal gm2 R, worst code | at most 1 | 0.57 | 0.56 | 0.60 | 0.58 | 0.58 | 0.60 | met |
-| bias_stability, worst loop's phase margin | at least 45 deg | 81.6 | 85.5 | 74.1 | 70.7 | 74.2 | 69.1 | met |
-| startup, both gm1 tails within 5 % | at most 1000 ns | 79 | 89 | 74 | 75 | 87 | 67 | met |
+| bias_stability, worst loop's phase margin, bias block alone on the bias bench | at least 45 deg | 81.6 | 85.5 | 74.1 | 70.7 | 74.2 | 69.1 | met |
+| startup, bias block alone on the bias bench (tail drains held at 0.25 V, vb1 loaded by an ideal 30 uA sink) from zero supply until both gm1 tails are within 5 % | at most 1000 ns | 79 | 89 | 74 | 75 | 87 | 67 | met |
 | gm1_tail (the project's own row) | at least 5 mA | 5.82 | 5.50 | 6.11 | 5.82 | 5.49 | 6.10 | met |
 | suppression_stretch | at least 32 dB | 33.72 | 32.68 | 37.18 | 34.06 | 30.11 | 35.57 | missed at slow (stretch) |
 | model_agreement: model 3f amplitude against the transistors, worst of 28 GHz at -5 dBm on the two codes nearest it and a point between codes near each band edge (-10 dBm at the top, 0 dBm at the bottom) | at most 1.5 dB | | | | 0.56 | 0.46 | 0.53 | met (model bench) |
@@ -65,7 +65,9 @@ The plot shows the band bench's gain from the same run, the worst over -10, -5 a
 
 ![The drawn core, I channel left and Q channel right of the shared bias](doc/figures/layout.png)
 
-In the same run, on the extracted core at tt, the hungriest code (code 7) draws 20.71 mW at 28 GHz and -5 dBm, of which 20.30 mW is the tank inductor current, 0.35 mW the vcc pin, 0.06 mW the PTAT reference and 0.003 mW the trap inductors. At 0 dBm the function bench reads 21.89 mW, over the limit, 1.5 ns after the drive starts. The gm1 tail current rises with the drive and its sink gates settle over about 100 ns, after which a study run reads about 20.9 mW (`runs/power_attempts.md`).
+The startup and bias_stability figures come from the bias block on its own bench. In the whole core the input pairs and their terminations also load vb1, so the gm1 tails settle more slowly there, and no bench times the whole core's start-up.
+
+In the same run, on the extracted core at tt, the hungriest code (code 7) draws 20.71 mW at 28 GHz and -5 dBm, of which 20.30 mW is the tank inductor current, 0.35 mW the vcc pin, 0.06 mW the PTAT reference and 0.003 mW the trap inductors. At 0 dBm the function bench reads 21.89 mW, over the limit, 1.5 ns after the drive starts (`signoff sim` function at tt of 66f73f4). The gm1 tail current rises with the drive and its sink gates settle over about 100 ns, after which a study run reads about 20.9 mW (`runs/power_attempts.md`).
 
 The rows not met, and the parts not built yet, are listed in `signoff/pending`, which `make test` prints. The reasons and the trials behind them are in `doc/design_notes.rst`, and the review findings with the runs that cover them are in `doc/design_review.rst`.
 
