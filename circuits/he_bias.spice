@@ -3,7 +3,7 @@
 .subckt he_bias vcc gnd iptat en qe_en band0 band1 band2 vb1 vb2 gate1_i gate1_q gate2_i gate2_q
 
 * tail currents at tt
-.param tail1=5.75m
+.param tail1=5.55m
 .param tail2_base=1.07m tail2_step0=0.143m tail2_step1=0.286m tail2_step2=0.75m
 .param tail2_ptat_share=0.68
 
@@ -74,12 +74,15 @@ Xmaster1_shift tail1_gate tail1_gate master1_drain gnd sg13_lv_nmos w=200u l={l_
 Xmaster1 master1_drain tail1_gate gnd gnd sg13_lv_nmos w={w_sink} l={l_sink}
 
 * tail1 sink gates
-* 5 kohm and 1 pF per gate keep the 2f ripple of one channel off the other.
+* 5 kohm per gate keeps the 2f ripple of one channel off the other. The
+* drive lifts the tail node by about 0.12 V at 0 dBm, which the sink's
+* gate-drain capacitance couples into its gate for tens of ns. 6 pF against
+* the sink's own 1.2 pF cuts that lift to a third of what 1 pF allowed.
 * The sinks themselves are in he_input.
 Xgate1_i_res tail1_gate gate1_i gnd rppd w=0.5u l=9.6u
 Xgate1_q_res tail1_gate gate1_q gnd rppd w=0.5u l=9.6u
-Xgate1_i_cap gate1_i gnd cap_cmim w=26u l=26u
-Xgate1_q_cap gate1_q gnd cap_cmim w=26u l=26u
+Xgate1_i_cap gate1_i gnd cap_cmim w=64u l=64u
+Xgate1_q_cap gate1_q gnd cap_cmim w=64u l=64u
 
 * tail2 feed, base and band legs
 Xfeed2_flat feed2 flat_rail vcc vcc sg13_lv_pmos w={w_feed2_flat} l={l_unit} ng=7

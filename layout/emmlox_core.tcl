@@ -732,7 +732,7 @@ paint_box metal4 [expr {$to - 1.0}] 1.0 [expr {$to + 1.0}] [expr {-$tank_track -
 set y_top [expr {48.6 + $row2 + $coupling_side + 6.0}]
 # A quiet net runs between every two spines that carry signal, so that
 # the switch nodes couple to no other node. The sink gates gate1 and gate2
-# are quiet: each is filtered by 1 pF in the bias block.
+# are quiet: each is filtered by a capacitor in the bias block.
 set spine_nets {gate1 gnd gate2 vcc sw0_p band0_b sw0_n band1_b sw1_p band2_b sw1_n band0 sw2_p band1 sw2_n band2 vb1 vb2}
 set spine_pitch 1.5
 foreach net $spine_nets {

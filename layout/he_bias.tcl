@@ -10,7 +10,7 @@
 # follow the schematic's expressions, so a retune is made here alone. The
 # check under the list stops the drawing when the two disagree.
 set bias_parameters {
-    tail1 5.75e-3
+    tail1 5.55e-3
     tail2_base 1.07e-3 tail2_step0 0.143e-3 tail2_step1 0.286e-3 tail2_step2 0.75e-3
     tail2_ptat_share 0.68
     ptat_rail 10.4e-6 flat_rail 22.1e-6 flat_ptat_share 0.54
@@ -201,14 +201,14 @@ set bias_rows [list \
         [list [res gate2_q_res 0.5 9.6 tail2_gate gate2_q] \
               [res gate1_q_res 0.5 9.6 tail1_gate gate1_q]]] \
     [list \
-        [cap gate1_i_cap 26 gate1_i gnd] \
+        [cap gate1_i_cap 64 gate1_i gnd] \
         [cap gate2_i_cap 18 gate2_i gnd] \
         [cap flat_comp 26 flat_base flat_null] \
         [cap vb1_cap 51.6 vb1 gnd] \
         [cap shunt_comp 32 shunt_gate vb1] \
         [cap vb2_cap 36.5 vb2 gnd] \
         [cap gate2_q_cap 18 gate2_q gnd] \
-        [cap gate1_q_cap 26 gate1_q gnd]] \
+        [cap gate1_q_cap 64 gate1_q gnd]] \
 ]
 
 # nets that leave the block, and the side of their spines
