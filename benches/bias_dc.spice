@@ -165,7 +165,9 @@ alter vsupply dc = 1.2
 echo "running enable transient"
 tran 1n 3.5u
 let tail1_tran = -i(vtail1_i)*1e3
-meas tran startup_ns when tail1_tran=5.7 rise=1 > /dev/null
+meas tran tail1_settled find tail1_tran at=0.9u > /dev/null
+let tail1_near = 0.95*tail1_settled
+meas tran startup_ns when tail1_tran=$&tail1_near rise=1 > /dev/null
 let startup_ns = startup_ns*1e9
 echo "startup_ns = $&startup_ns"
 linearize v(vb1) i(vtail1_i) i(vtail2_i) i(vtail2_q) i(vtail1_q) i(vpin)

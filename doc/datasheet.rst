@@ -159,7 +159,7 @@ the bench elements of every testbench.
 The corners are tt (1.2 V, 27 C), slow (ss, wcs resistors, capacitors and
 HBTs, 1.14 V, -40 C) and fast (ff, bcs, 1.26 V, 85 C). Note that at 0 dBm
 the input pair's base-collector voltage reaches 0.47 V at slow, 28 GHz on
-the extracted core (band bench, clean-clone CI of f1cc3c0), over the 0.4 V
+the extracted core (band bench, clean-clone CI of ad4f377), over the 0.4 V
 that the design budgets. No row of the specification judges it.
 
 Normal operation
@@ -170,7 +170,7 @@ drive both inputs. The bank codes move with the corners, so the code that
 serves a frequency depends on process and temperature. The table gives the
 AC centre of each code with gm2 on (ring-down bench, small signal) and the
 code that the band bench chose at each frequency, both from the signoff run
-on the extracted core, clean-clone CI of f1cc3c0.
+on the extracted core, clean-clone CI of ad4f377.
 
 .. list-table::
    :header-rows: 1
@@ -180,12 +180,12 @@ on the extracted core, clean-clone CI of f1cc3c0.
      - Centre at slow (GHz)
      - Centre at fast (GHz)
    * - 0
-     - 31.41
+     - 31.43
      - 30.60
      - 32.40
    * - 1
-     - 29.93
-     - 29.02
+     - 29.95
+     - 29.05
      - 31.00
    * - 2
      - 28.51
@@ -193,19 +193,19 @@ on the extracted core, clean-clone CI of f1cc3c0.
      - 29.60
    * - 3
      - 27.50
-     - 26.52
-     - 28.62
+     - 26.53
+     - 28.65
    * - 4
      - 26.40
      - 25.40
-     - 27.52
+     - 27.54
    * - 5
-     - 25.54
-     - 24.51
+     - 25.55
+     - 24.52
      - 26.70
    * - 6
      - 24.79
-     - 23.77
+     - 23.78
      - 25.91
    * - 7
      - 24.11
@@ -263,16 +263,15 @@ flatness limits. The function bench keeps the one with the higher gain
 instead, so the two benches can choose different codes at one frequency
 (code 3 and code 2 at tt, 28 GHz).
 
-Both channels draw 20.71 mW at tt on code 7, the hungriest code, at 28 GHz
-and -5 dBm (function bench, same run). Of this, 20.30 mW is the tank
-inductor current, 0.35 mW the vcc pin, 0.06 mW the PTAT reference and
-0.003 mW the trap inductors. At 0 dBm the same bench reads 21.89 mW, over
-the 21 mW limit (``signoff sim`` function at tt of 66f73f4), because the gm1
-tail current rises with the drive. It reads 0.9 to 1.5 ns after the drive
-starts, while the sink gates still settle, and a 100 ns study run at tt
-settles near 20.9 mW (``runs/power_attempts.md``). The row power_full_drive
-stays pending. The bias block alone draws 0.23 mA at tt (bias bench on the
-extracted bias block, same run).
+Both channels draw 19.92 mW at tt on code 7, the hungriest code, at 28 GHz
+and -5 dBm, and 20.69 mW at 0 dBm (function bench, same run). At -5 dBm,
+19.52 mW is the tank inductor current, 0.34 mW the vcc pin and 0.06 mW the
+PTAT reference, and the trap inductors carry almost none. The gm1 tail
+current rises with the drive, and the bench reads the power 0.9 to 1.5 ns
+after the drive starts, while the sink gates still settle, so the figure
+lies above the settled power. A 100 ns study run at tt and 0 dBm settles
+near 20.5 mW (``runs/power_attempts.md``). The bias block alone draws
+0.23 mA at tt (bias bench on the extracted bias block, same run).
 
 Results
 -------
@@ -284,14 +283,10 @@ table names its run.
   with estimated wire loads, without mismatch samples
   (``runs/schematic.toml``). It is the run behind the schematic column of
   the README's results.
-- CI f1cc3c0 is the ``signoff run`` of ``signoff/emmlox.toml`` that
-  ``.ci/run`` made on a clean clone of commit f1cc3c0. It runs the extracted
+- CI ad4f377 is the ``signoff run`` of ``signoff/emmlox.toml`` that
+  ``.ci/run`` made on a clean clone of commit ad4f377. It runs the extracted
   core and bias block, with 16 mismatch samples per corner for the phase
-  row. The circuits and the layout have not changed since. The function and
-  band transients have since been cut from 2.5 to 2.2 ns, read over 6
-  periods instead of 9, which moves their figures by at most 0.006 dB of
-  gain, 0.03 dB of suppression and 0.009 deg of phase on the recorded
-  waveforms (design notes, CPU time).
+  row. The circuits and the layout have not changed since.
 - The model column and the model rows come from ``make model-maps``, which
   runs the model bench (``signoff sim`` of ``signoff/emmlox.toml``) at the
   three corners on the same extracted netlists, and from the model's band
@@ -317,9 +312,9 @@ specification sets no typical values, so the Typ column is empty.
      - tt, make schematic
      - slow, make schematic
      - fast, make schematic
-     - tt, CI f1cc3c0 (extracted)
-     - slow, CI f1cc3c0 (extracted)
-     - fast, CI f1cc3c0 (extracted)
+     - tt, CI ad4f377 (extracted)
+     - slow, CI ad4f377 (extracted)
+     - fast, CI ad4f377 (extracted)
      - Model, model bench
      - Status (extracted)
    * - function_typical: 3f gain, 28 GHz, -5 dBm, both channels
@@ -327,36 +322,36 @@ specification sets no typical values, so the Typ column is empty.
      -
      -
      - dB
-     - 11.17
+     - 11.21
      -
      -
-     - 11.64
+     - 11.63
      -
      -
-     - 9.76
+     - 9.74
      - met
    * - function: the same at every corner
      - 3
      -
      -
      - dB
-     - 11.17
-     - 10.90
-     - 11.52
-     - 11.64
-     - 11.48
-     - 11.70
-     - 9.76 / 9.93 / 9.79
+     - 11.21
+     - 10.89
+     - 11.56
+     - 11.63
+     - 11.49
+     - 11.67
+     - 9.74 / 9.92 / 9.77
      - met
    * - power: both channels, hungriest code, 28 GHz, -5 dBm
      -
      -
      - 21
      - mW
-     - 20.88
+     - 20.02
      -
      -
-     - 20.71
+     - 19.92
      -
      -
      - not modelled
@@ -366,14 +361,14 @@ specification sets no typical values, so the Typ column is empty.
      -
      - 21
      - mW
+     - 20.84
      -
      -
-     -
-     - 21.89
+     - 20.69
      -
      -
      - not modelled
-     - missed, signoff sim of 66f73f4
+     - met
    * - phase_error: I/Q phase error at 3f, 16 mismatch samples per corner
      -
      -
@@ -382,49 +377,49 @@ specification sets no typical values, so the Typ column is empty.
      - no samples
      - no samples
      - no samples
-     - 4.65
-     - 5.64
-     - 4.15
+     - 4.77
+     - 5.20
+     - 3.73
      - not modelled
-     - missed, 12 of 48 samples over
+     - missed, 7 of 48 samples over
    * - gain_3f: 3f gain, 26 to 30 GHz, -10 to 0 dBm, chosen code
      - 3
      -
      -
      - dB
-     - 4.12
-     - 4.39
-     - 5.98
-     - 4.05
-     - 2.97
-     - 4.71
-     - 5.88 / 4.78 / 6.37
+     - 4.09
+     - 4.23
+     - 6.01
+     - 4.01
+     - 2.82
+     - 4.69
+     - 5.79 / 4.61 / 6.34
      - missed at slow, 29.5 GHz
    * - suppression: 3f over fundamental at the output, same points
      - 25
      -
      -
      - dB
-     - 33.72
-     - 32.68
-     - 37.18
-     - 34.06
-     - 30.11
-     - 35.57
-     - 35.53 / 32.01 / 37.07
+     - 33.96
+     - 32.94
+     - 37.45
+     - 34.32
+     - 30.38
+     - 35.78
+     - 35.77 / 32.30 / 37.29
      - met
    * - suppression_stretch (stretch)
      - 32
      -
      -
      - dB
-     - 33.72
-     - 32.68
-     - 37.18
-     - 34.06
-     - 30.11
-     - 35.57
-     - 35.53 / 32.01 / 37.07
+     - 33.96
+     - 32.94
+     - 37.45
+     - 34.32
+     - 30.38
+     - 35.78
+     - 35.77 / 32.30 / 37.29
      - missed at slow (stretch)
    * - flatness: spread of the 3f output over -10 to 0 dBm, 26 to 30 GHz
      -
@@ -432,12 +427,12 @@ specification sets no typical values, so the Typ column is empty.
      - 4
      - dB
      - 4.68
-     - 5.42
-     - 4.67
-     - 4.84
-     - 4.60
-     - 5.02
-     - 5.63 / 5.39 / 5.40
+     - 5.28
+     - 4.73
+     - 4.85
+     - 4.54
+     - 5.09
+     - 5.63 / 5.32 / 5.47
      - missed, 27 of 27 points over
    * - ringdown: input removed until the output stays below 1 mV, every code
      -
@@ -446,10 +441,10 @@ specification sets no typical values, so the Typ column is empty.
      - ns
      - 1.77
      - 1.71
-     - 1.89
-     - 1.72
-     - 1.65
-     - 1.82
+     - 1.90
+     - 1.73
+     - 1.66
+     - 1.83
      - not modelled
      - met
    * - stability: small-signal gm2 R at the tank peak, every code
@@ -460,7 +455,7 @@ specification sets no typical values, so the Typ column is empty.
      - 0.57
      - 0.56
      - 0.60
-     - 0.58
+     - 0.59
      - 0.58
      - 0.60
      - not modelled
@@ -472,11 +467,11 @@ specification sets no typical values, so the Typ column is empty.
      -
      - deg
      - 81.6
-     - 85.5
+     - 85.6
      - 74.1
-     - 70.7
-     - 74.2
-     - 69.1
+     - 68.9
+     - 72.4
+     - 67.4
      - not modelled
      - met
    * - startup: bias block alone on the bias bench (tail drains held at
@@ -486,12 +481,12 @@ specification sets no typical values, so the Typ column is empty.
      -
      - 1000
      - ns
-     - 79
-     - 89
-     - 74
-     - 75
-     - 87
-     - 67
+     - 362
+     - 422
+     - 301
+     - 369
+     - 430
+     - 308
      - not modelled
      - met
    * - model_agreement: model 3f amplitude against the transistors, worst
@@ -505,9 +500,9 @@ specification sets no typical values, so the Typ column is empty.
      -
      -
      -
-     -
-     -
-     -
+     - 0.58
+     - 0.47
+     - 0.54
      - 0.56 / 0.46 / 0.53
      - met (make model-maps)
    * - gain_ripple_stretch (stretch): model band map, spread of the best-code gain
@@ -518,10 +513,10 @@ specification sets no typical values, so the Typ column is empty.
      -
      -
      -
-     -
-     -
-     -
-     - 4.22 / 4.64 / 2.69
+     - 4.32
+     - 4.74
+     - 2.74
+     - 4.32 / 4.74 / 2.74
      - missed (stretch, make model-maps)
    * - logic_bench: failures of the control logic's self-checking bench
      -
@@ -593,12 +588,12 @@ specification sets no typical values, so the Typ column is empty.
      -
      -
      - mA
-     - 5.82
-     - 5.50
-     - 6.11
-     - 5.82
-     - 5.49
-     - 6.10
+     - 5.65
+     - 5.33
+     - 5.93
+     - 5.63
+     - 5.31
+     - 5.91
      - not modelled
      - met
 
@@ -611,7 +606,7 @@ modelled". The model's gain refers its output to the source's available 3f
 voltage, while the transistor benches refer it to the core's pins, where the
 input's capacitance lowers the 3f voltage by 1.35 dB at 28 GHz. So at equal
 output the model's gain reads about 1.35 dB under the transistors', and its
-3f amplitude, which the model_agreement row judges, reads within 0.56 dB of
+3f amplitude, which the model_agreement row judges, reads within 0.58 dB of
 theirs at the four check points (design notes, real-number model).
 
 The startup and bias_stability rows come from the bias block alone on the
@@ -621,7 +616,7 @@ also load vb1, so the gm1 tails settle more slowly there, and no bench times
 the whole core's start-up.
 
 The drawn core has its own sign-off, ``signoff/emmlox_core.toml``, which ran
-in the same CI run of f1cc3c0 and ended SIGNOFF PASS. Its rows are the
+in the same CI run of ad4f377 and ended SIGNOFF PASS. Its rows are the
 project's own.
 
 .. list-table::
@@ -647,23 +642,24 @@ project's own.
      - met
    * - fmax: AC centre of code 0, extracted core (GHz)
      - at least 30.5
-     - 31.44
-     - 30.61
-     - 32.38
+     - 31.45
+     - 30.62
+     - 32.39
      - met
    * - fmin: AC centre of code 7, extracted core (GHz)
      - at most 25.5
      - 24.14
      - 23.12
-     - 25.31
+     - 25.32
      - met
 
 Rows not met
 ------------
 
-Three rows of the specification and the project's power_full_drive row
-miss on the extracted core, and two stretch rows miss. The model and logic rows are met. The figures are from the signoff run on the extracted core,
-clean-clone CI of f1cc3c0, unless the table names another run.
+Three rows of the specification miss on the extracted core, and two
+stretch rows miss. The model and logic rows are met. The figures are from
+the signoff run on the extracted core, clean-clone CI of ad4f377, unless
+the table names another run.
 
 .. list-table::
    :header-rows: 1
@@ -674,8 +670,8 @@ clean-clone CI of f1cc3c0, unless the table names another run.
      - Best figure
    * - phase_error
      - at most 3 deg
-     - 5.64 deg at slow, sample 1. 12 of 48 samples exceed 3 deg (tt 4.65,
-       slow 5.64, fast 4.15 deg), always at -10 dBm at the centre of the
+     - 5.20 deg at slow, sample 16. 7 of 48 samples exceed 3 deg (tt 4.77,
+       slow 5.20, fast 3.73 deg), worst at -10 dBm at the centre of the
        code nearest 30 GHz.
      - 4.26 deg worst at slow with two gm2 devices per side, the best of
        three attempts, on the schematic of an earlier circuit (design notes,
@@ -683,39 +679,34 @@ clean-clone CI of f1cc3c0, unless the table names another run.
        0.028 deg.
    * - gain_3f
      - at least 3 dB
-     - 2.97 dB at slow, 29.5 GHz on code 0, which the band bench keeps
-       because both candidate codes miss flatness there
-     - 9.45 dB on code 1 at the same point. Every other point meets, as
-       the bench reads 0 dBm 2.2 ns after the drive starts. Study runs of
-       30 ns read 0.26 to 0.30 dB less at slow, 26 and 29.5 GHz, once the
-       gm1 tail has settled (``runs/power_attempts.md``).
+     - 2.82 dB at slow, 29.5 GHz on code 0, which the band bench keeps
+       because both candidate codes miss flatness there, and 2.91 dB at
+       slow, 26 GHz
+     - 9.4 dB on code 1 at 29.5 GHz. Every other point meets, as the bench
+       reads 0 dBm 2.2 ns after the drive starts. Study runs of 30 ns on the
+       circuit before the gm1 sink gates moved to 6 pF read 0.26 to 0.30 dB
+       less at slow, 26 and 29.5 GHz, once the gm1 tail had settled
+       (``runs/power_attempts.md``).
    * - flatness
      - at most 4 dB
-     - 5.02 dB at fast, 30 GHz. All 27 points exceed 4 dB.
-     - 4.05 dB at slow, 26.5 GHz. Trials A to O of the design notes moved
+     - 5.09 dB at fast, 30 GHz. All 27 points exceed 4 dB.
+     - 4.01 dB at slow, 26.5 GHz. Trials A to O of the design notes moved
        the spread by at most 0.7 dB.
-   * - power_full_drive (the project's own row)
-     - at most 21 mW
-     - 21.89 mW at tt on code 7, 28 GHz, 0 dBm, read 0.9 to 1.5 ns after
-       the drive starts (``signoff sim`` function at tt of 66f73f4)
-     - 20.89 mW with a servo on the gm1 master's drain, 4 pF sink gate
-       capacitors and a 2 % lower tail, on a copy of the extracted netlist
-       only. A 100 ns study run of the present core settles near 20.9 mW.
    * - suppression_stretch (stretch, gates nothing)
      - at least 32 dB
-     - 30.11 dB at slow, 29.5 GHz on code 0
-     - 34.06 dB at tt and 35.57 dB at fast, worst points. The suppression
+     - 30.38 dB at slow, 29.5 GHz on code 0
+     - 34.32 dB at tt and 35.78 dB at fast, worst points. The suppression
        row itself (25 dB) is met everywhere.
 
 The stretch row gain_ripple_stretch misses on the model: its spread of
-best-code gain over 26 to 30 GHz is 4.22, 4.64 and 2.69 dB at tt, slow and
+best-code gain over 26 to 30 GHz is 4.32, 4.74 and 2.74 dB at tt, slow and
 fast (make model-maps), worst at -10 dBm, against the 2 dB goal. The gain
 falls between codes, where the spacing of the codes against Q_eff sets it,
 and at -10 dBm gm2 has hardly compressed, so Q_eff is highest there.
 
 Between the named corners, ``make crossings`` found two more misses on the
 extracted core. At slow process, 1.14 V and 85 C with wcs passives, the gain
-at 26 GHz is 2.79 dB and the bias bench finds no loop-gain crossover, so no
+at 26 GHz is 2.71 dB and the bias bench finds no loop-gain crossover, so no
 phase margin was measured there, because the gm2 tail falls at that
 crossing. Flatness misses at seven of the eight crossing points.
 
@@ -723,7 +714,7 @@ Curves
 ------
 
 Every curve below was drawn by ``make plots`` (``tools/plots.tcl``) from the
-signoff run on the extracted core, clean-clone CI of f1cc3c0. To draw them
+signoff run on the extracted core, clean-clone CI of ad4f377. To draw them
 from another run, give its folder, for example
 ``make plots PLOT_RUN=build/signoff/emmlox``.
 
@@ -732,34 +723,34 @@ from another run, give its folder, for example
    3f gain against output frequency at tt, slow and fast on the code that
    the band bench chose, at the worst of -10, -5 and 0 dBm, which is 0 dBm
    at every point. This is the figure that the gain_3f row judges. Extracted
-   layout, signoff run of the clean-clone CI of f1cc3c0.
+   layout, signoff run of the clean-clone CI of ad4f377.
 
 .. figure:: figures/band_suppression.png
 
    Suppression of the output fundamental against output frequency on the
    same codes, at the worst of the three levels, which is -10 dBm at every
-   point. Extracted layout, signoff run of the clean-clone CI of f1cc3c0.
+   point. Extracted layout, signoff run of the clean-clone CI of ad4f377.
 
 .. figure:: figures/level.png
 
    3f output of the weaker channel (differential peak) against input level
    at 26, 28 and 30 GHz, band bench. The spread from -10 to 0 dBm is the
    flatness row, which allows 4 dB (a ratio of 1.58). Extracted layout,
-   signoff run of the clean-clone CI of f1cc3c0.
+   signoff run of the clean-clone CI of ad4f377.
 
 .. figure:: figures/phase_samples.png
 
    I/Q phase error of the 48 mismatch samples of the function bench, 16 at
    each corner, each the worst of its three phase points. A sample has the
    same device draws at every corner. Extracted layout, signoff run of the
-   clean-clone CI of f1cc3c0.
+   clean-clone CI of ad4f377.
 
 .. figure:: figures/ringdown.png
 
    Ring-down envelope of the slowest code at each corner (code 0), driven
    at 0 dBm at the code's centre, with the input removed at 0 ns. The
    envelope is the larger of the I and Q outputs in each 50 ps. Extracted
-   layout, signoff run of the clean-clone CI of f1cc3c0.
+   layout, signoff run of the clean-clone CI of ad4f377.
 
 .. figure:: figures/model_band.png
 
@@ -783,8 +774,9 @@ Power-down (en = 0)
 
 With en low, he_bias cuts its PTAT rail and pulls its flat rail to vcc,
 which turns off the gm1 and gm2 tails of both channels. The gates of the
-tail sinks have no pull-down devices, so the tails die away slowly: 450 ns
-after en falls, the bias block and its four tails still draw 141 uA. The
+tail sinks have no pull-down devices, and the gm1 sink gates hold 6 pF
+each, so the tails die away slowly: 450 ns after en falls, the bias block
+and its four tails still draw 727 uA. The
 iptat input stays a diode load with en low, so the reference current keeps
 flowing until you turn it off at its source.
 
@@ -802,9 +794,9 @@ following. No sign-off bench runs with en low, and no row judges these.
    * - supply current with en low, bias block and tails, 27 C
      - 0.18 uA
    * - the same at -40 C and 85 C
-     - 0.03 uA, 1.89 uA
+     - 0.03 uA, 1.88 uA
    * - bias block and tails, 450 ns after en falls (transient)
-     - 141 uA
+     - 727 uA
 
 Note that emmlox_ctrl comes out of reset with en low, so the core stays
 powered down until you load a word with en set.
@@ -816,7 +808,7 @@ With qe_en low, the gm2 tails are off and each tank works as a plain LC
 tank with the gm1 pair and the trap. The regen bench runs every code with
 qe_en low to find the plain tank's peak and conductance, and the table gives
 its figures from the signoff run on the extracted core, clean-clone CI of
-f1cc3c0. The plain-tank Q in the last column is not measured. It is
+ad4f377. The plain-tank Q in the last column is not measured. It is
 estimated from the budget relation Q_eff = Q_t / (1 - g) of the design
 notes, with g and Q_eff at tt from the same runs.
 
@@ -832,59 +824,59 @@ notes, with g and Q_eff at tt from the same runs.
      - Plain-tank Q at tt, estimated
    * - 0
      - 31.58
-     - 30.76
-     - 32.50
-     - 0.584
-     - 29.9
-     - 12.4
+     - 30.77
+     - 32.51
+     - 0.587
+     - 30.2
+     - 12.5
    * - 1
-     - 30.07
-     - 29.18
+     - 30.08
+     - 29.19
      - 31.09
-     - 0.559
-     - 26.1
+     - 0.560
+     - 26.3
      - 11.5
    * - 2
      - 28.65
      - 27.71
      - 29.72
-     - 0.538
-     - 23.8
+     - 0.540
+     - 24.0
      - 11.0
    * - 3
-     - 27.63
+     - 27.64
      - 26.66
      - 28.75
-     - 0.536
-     - 23.0
+     - 0.538
+     - 23.1
      - 10.7
    * - 4
      - 26.51
-     - 25.51
-     - 27.64
-     - 0.550
-     - 22.9
+     - 25.52
+     - 27.65
+     - 0.551
+     - 23.0
      - 10.3
    * - 5
      - 25.65
      - 24.65
-     - 26.80
-     - 0.544
-     - 22.1
+     - 26.81
+     - 0.545
+     - 22.2
      - 10.1
    * - 6
      - 24.87
-     - 23.85
+     - 23.86
      - 26.03
-     - 0.537
-     - 21.6
+     - 0.538
+     - 21.7
      - 10.0
    * - 7
      - 24.23
      - 23.21
      - 25.40
-     - 0.537
-     - 21.4
+     - 0.538
+     - 21.5
      - 9.9
 
 Gain, suppression, flatness, phase and supply power with qe_en low were not
@@ -958,7 +950,7 @@ give the runs behind them.
 
 - The input pair's largest base-collector voltage at 0 dBm reaches 0.47 V
   at slow, 28 GHz on the extracted core (band bench, clean-clone CI of
-  f1cc3c0) and 0.45 V on the extracted core (make crossings) at the
+  ad4f377) and 0.45 V on the extracted core (make crossings) at the
   crossing of slow process with bcs passives at -40 C, over the 0.4 V
   budget of the design.
 - The drawn core is signed off with its capacitance only. The resistance of

@@ -9,11 +9,11 @@ bias block (see the extracted netlist below), so every figure of the present
 design comes from the extracted layout unless it says that it comes from the
 schematic, which carries wire loads estimated from the extraction. A figure
 that names no other run comes from the sign-off run: the ``signoff run``
-that ``.ci/run`` made on a clean clone of commit f1cc3c0, whose circuits
-and layout are those of the present design. The clean-clone run of bef4ad6,
-with the model, the control logic and the shorter transients, and that of
-8ebe0e4, with the present model, read the same transistor figures within
-0.01. The trials
+that ``.ci/run`` made on a clean clone of commit ad4f377, whose circuits
+and layout are those of the present design. The tables of the band and
+flatness sections give the run of f1cc3c0, before the gm1 sink gates moved
+to 6 pF and the gm1 tail to 5.55 mA (see power at full drive), and say so.
+The trials
 of earlier sections ran on the schematic of their time, as each says.
 
 Budget equations
@@ -90,10 +90,12 @@ Supply power
    that rise dV into a lasting dI = dV / r_o, and its gate-drain
    capacitance lifts its gate by C_gd dV / C_G when the drive starts, which
    decays with a tau of the order of (1/g_m,master + R_f/2) C_G,total, R_f
-   being the 5 kohm gate filter resistor. At tt on code 7 and
-   0 dBm, dV = 0.116 V, dI = 0.48 mA per sink (8 %), the gate rises by
-   7 mV and tau is about 20 ns, so a reading 1.5 ns after the drive starts
-   lies about 1 mW above the settled power.
+   being the 5 kohm gate filter resistor. With 1 pF on each gate, at tt on
+   code 7 and 0 dBm, dV = 0.116 V, dI = 0.48 mA per sink (8 %), the gate
+   rose by 7 mV and tau was about 20 ns, so a reading 1.5 ns after the
+   drive starts lay about 1 mW above the settled power. The 6 pF of the
+   present design cut the lift to about a third, and the power row is judged
+   on that early reading, which bounds the settled power from above.
 
 Operating point at typical
 --------------------------
@@ -130,10 +132,11 @@ Operating point at typical
        trap nodes
      - 35 pH per side of trap inductor resonates with it at 8.9 GHz.
    * - he_bias
-     - gm1 tails 5.75 mA from a flat VBE/rppd rail, gm2 tails 1.07 mA plus
+     - gm1 tails 5.55 mA from a flat VBE/rppd rail, gm2 tails 1.07 mA plus
        legs of 0.143, 0.286 and 0.75 mA switched by band0 to band2 from a
        PTAT and flat mix, vb1 from a shunt-regulated npn replica, the sink
-       masters and their filtered gates, 31 MOS devices
+       masters and their filtered gates (6 pF on each gm1 gate), 31 MOS
+       devices
      - The flat gm1 tail holds the gain over temperature, the mix holds the
        degenerated gm2 transconductance over the corners, and the lean block
        cuts the transient CPU. The MSB leg lifts g on the low codes, where
@@ -312,8 +315,10 @@ slow, 26 and 27 GHz:
      - 3.00
      - 20.71
 
-The margin at slow, 26 GHz is therefore only a few thousandths of a dB. The
-design keeps all three changes, at 20.71 mW against the 21 mW limit.
+The margin at slow, 26 GHz was therefore only a few thousandths of a dB.
+The design kept all three changes, at 20.71 mW against the 21 mW limit. The
+later trim of the gm1 tail to 5.55 mA for the power at full drive gave that
+margin up: slow, 26 GHz reads 2.91 dB in the clean-clone CI of ad4f377.
 
 The trap
 --------
@@ -334,7 +339,7 @@ sign-off run on the extracted core.
      - 44.3
    * - slow
      - 31.6
-     - 38.0
+     - 38.1
    * - fast
      - 31.8
      - 37.8
@@ -501,7 +506,11 @@ Band figures
 ------------
 
 Each cell gives the chosen code, then gain (dB), suppression (dB) and
-flatness (dB), the worst over -10, -5 and 0 dBm.
+flatness (dB), the worst over -10, -5 and 0 dBm, from the sign-off run of
+f1cc3c0, before the gm1 tail trim. The clean-clone CI of ad4f377 chose the
+same code at every point and reads 2.82 dB of gain at slow, 29.5 GHz,
+2.91 dB at slow, 26 GHz, 30.38 dB of suppression at slow, 29.5 GHz and
+5.09 dB of flatness at fast, 30 GHz at worst.
 
 .. list-table::
    :header-rows: 1
@@ -563,8 +572,10 @@ I/Q phase
 Each mismatch sample runs three phase points: 28 GHz at -5 dBm on the chosen
 code, -10 dBm at the centre of the code nearest 30 GHz, and -10 dBm halfway
 between the two codes nearest 30 GHz. The table gives the signed errors in
-degrees of the extracted core, recomputed from the sign-off run's waveforms
-with the same Fourier integral. A sample has the same device draws at every
+degrees of the extracted core, recomputed from the waveforms of the
+sign-off run of f1cc3c0, before the gm1 tail trim, with the same Fourier
+integral. In the clean-clone CI of ad4f377 the worst sample is 16, with
+5.20 deg at slow, and 7 of 48 samples exceed 3 deg. A sample has the same device draws at every
 corner, which is why the rows agree across corners.
 
    .. list-table::
@@ -741,14 +752,14 @@ corner, which is why the rows agree across corners.
         - -0.95
         - -0.99
 
-The centre point near 30 GHz is the worst, as the budget predicts. Its
-standard deviation over the 16 samples is 2.50 deg at tt, 3.06 at slow and
-2.18 at fast, against the 1.1 deg target, and 12 of the 48 samples exceed
-3 deg. The worst is sample 1 at slow, 5.64 deg, where the code nearest
-30 GHz is code 0 with a small-signal Q_eff of 29. Without mismatch the
-extracted core reads 0.015, 0.018 and 0.028 deg at tt, slow and fast (the
-worst of the three points), far under the 0.3 deg that the mirror-symmetric
-wiring was meant to hold.
+The centre point near 30 GHz is the worst, as the budget predicts. In the
+run of f1cc3c0 its standard deviation over the 16 samples is 2.50 deg at
+tt, 3.06 at slow and 2.18 at fast, against the 1.1 deg target, and 12 of
+the 48 samples exceed 3 deg. The worst is sample 1 at slow, 5.64 deg, where
+the code nearest 30 GHz is code 0 with a small-signal Q_eff of 29. Without
+mismatch the extracted core reads 0.015, 0.028 and 0.028 deg at tt, slow
+and fast in the clean-clone CI of ad4f377 (the worst of the three points),
+far under the 0.3 deg that the mirror-symmetric wiring was meant to hold.
 
 ``make phase-split`` ran on the schematic of the circuit before the tail
 sinks moved and the bank was re-centred on the extracted core (8 samples at
@@ -979,8 +990,10 @@ lay 2.5 % above the highest code, which the re-centred bank of K mends.
 On the extracted core the spread grew by up to 0.8 dB (P against O at fast,
 30 GHz). The extracted gm1 tail of 68 fF, against the 20 fF that K to O
 assumed, and the lower Q of the re-centred bank both act in that direction,
-and neither has been measured alone. The design is Q. Its worst point is
-5.02 dB at fast, 30 GHz, and all 27 points miss 4 dB, so the row is open.
+and neither has been measured alone. The design is Q with its gm1 tail
+trimmed to 5.55 mA and 6 pF on the sink gates (power at full drive). Its
+worst point is 5.09 dB at fast, 30 GHz in the clean-clone CI of ad4f377,
+and all 27 points miss 4 dB, so the row is open.
 
 Real-number model
 -----------------
@@ -1073,8 +1086,8 @@ edge (of the pairs of neighbouring codes whose midpoint lies in the band).
        one npn13G2 at an eighth of that tail
 
 In ``make model-maps`` (``signoff sim`` of the model bench at the three
-corners, on the extracted netlists), the tank under drive and the check
-points read as below. The centre is given against the AC centre with gm2
+corners, on the extracted netlists of ad4f377), the tank under drive and
+the check points read as below. The centre is given against the AC centre with gm2
 on.
 
 .. list-table::
@@ -1086,20 +1099,20 @@ on.
      - -1.5 dBm: swing, g, centre
      - g0
    * - tt
-     - 3 (27.51 GHz)
-     - 0.219 V, 0.505, +0.47 %
-     - 0.308 V, 0.470, +0.75 %
-     - 0.536
+     - 3 (27.52 GHz)
+     - 0.218 V, 0.510, +0.46 %
+     - 0.308 V, 0.476, +0.72 %
+     - 0.537
    * - slow
      - 2 (27.58 GHz)
-     - 0.214 V, 0.498, +0.55 %
-     - 0.298 V, 0.459, +0.74 %
-     - 0.527
+     - 0.215 V, 0.504, +0.53 %
+     - 0.297 V, 0.464, +0.70 %
+     - 0.529
    * - fast
-     - 4 (27.53 GHz)
-     - 0.222 V, 0.522, +0.37 %
-     - 0.313 V, 0.486, +0.68 %
-     - 0.568
+     - 4 (27.54 GHz)
+     - 0.221 V, 0.527, +0.36 %
+     - 0.313 V, 0.490, +0.67 %
+     - 0.569
 
 .. list-table::
    :header-rows: 1
@@ -1111,33 +1124,33 @@ on.
      - bottom edge, 0 dBm
      - error_db
    * - tt
-     - code 3: 0.245 V against 0.261 V, 0.56 dB
-     - code 2: 0.210 against 0.211 V, 0.05 dB
-     - code 1, 29.23 GHz: 0.152 against 0.159 V, 0.37 dB
-     - code 4, 26.95 GHz: 0.288 against 0.293 V, 0.14 dB
-     - 0.56 dB
+     - code 3: 0.244 V against 0.261 V, 0.58 dB
+     - code 2: 0.209 against 0.212 V, 0.10 dB
+     - code 1, 29.24 GHz: 0.151 against 0.158 V, 0.42 dB
+     - code 4, 26.96 GHz: 0.284 against 0.291 V, 0.21 dB
+     - 0.58 dB
    * - slow
-     - code 2: 0.250 against 0.263 V, 0.46 dB
-     - code 1: 0.152 against 0.155 V, 0.14 dB
-     - code 0, 29.82 GHz: 0.151 against 0.154 V, 0.16 dB
-     - code 3, 27.06 GHz: 0.281 against 0.289 V, 0.23 dB
-     - 0.46 dB
+     - code 2: 0.249 against 0.263 V, 0.47 dB
+     - code 1: 0.151 against 0.154 V, 0.21 dB
+     - code 0, 29.82 GHz: 0.150 against 0.153 V, 0.16 dB
+     - code 3, 27.06 GHz: 0.276 against 0.285 V, 0.30 dB
+     - 0.47 dB
    * - fast
-     - code 4: 0.245 against 0.261 V, 0.53 dB
-     - code 3: 0.197 against 0.196 V, 0.05 dB
-     - code 2, 29.12 GHz: 0.172 against 0.181 V, 0.45 dB
-     - code 6, 26.31 GHz: 0.296 against 0.292 V, 0.13 dB
-     - 0.53 dB
+     - code 4: 0.245 against 0.261 V, 0.54 dB
+     - code 3: 0.196 against 0.196 V, 0.01 dB
+     - code 2, 29.13 GHz: 0.170 against 0.181 V, 0.50 dB
+     - code 6, 26.32 GHz: 0.294 against 0.291 V, 0.11 dB
+     - 0.54 dB
 
 Each cell gives the model's output against the transistors' worse channel
-where they differ. Icarus and Verilator wrote identical tables. The bench
-took 115, 135 and 121 s of CPU at tt, slow and fast with the three corners
+where they differ. Icarus and Verilator wrote identical tables. On the
+circuit of 8ebe0e4 the bench took 115, 135 and 121 s of CPU at tt, slow and fast with the three corners
 running side by side. At tt the tank AC took 10 s, the held-tank runs 16 s,
 the tank under drive 30 s, Icarus 6 s and the four check points 53 s.
 
 The model still reads about 0.5 dB low at 28 GHz on the code nearest it,
 at every corner, where 28 GHz lies above that code's moved centre. On the
-next code, where 28 GHz lies below the centre, it agrees within 0.15 dB.
+next code, where 28 GHz lies below the centre, it agrees within 0.21 dB.
 The single resonance with one Q_eff is symmetric about its centre, and the
 tank with its trap branch may not be, but that cause was not measured.
 
@@ -1150,7 +1163,7 @@ last three periods gives the 3f output within 0.5 % and 0.3 deg of a
 27.5 to 29 GHz, -12 to +2 dBm).
 
 The model's spread of best-code gain over 26 to 30 GHz, gain_ripple_stretch,
-is 4.22, 4.64 and 2.69 dB, worst at -10 dBm, against the 2 dB stretch goal.
+is 4.32, 4.74 and 2.74 dB, worst at -10 dBm, against the 2 dB stretch goal.
 With gm2 compressing as little as the transistors' does, Q_eff at -10 dBm is
 about 22, so a point between codes loses more against one on a code than
 the constant-tail describing function had it, which read 2.59, 2.66 and
@@ -1162,9 +1175,10 @@ core's pins, where the input's capacitance lowers it to 0.068 V at 28 GHz
 
 The planted fault gm2_gate_q feeds the Q channel's gm2 gate filter from the
 gm1 master, in the schematic and the layout script alike. The Q channel's
-gm2 tail then carries 2.55 mA on every code, and the model, built from the
-I channel's runs, misses the Q output by 2.47 to 2.93 dB over the three
-corners, worst at slow (fault check of the clean-clone CI of 8ebe0e4). Three other model faults were tried before it
+gm2 tail then carries about 2.5 mA on every code, and the model, built
+from the I channel's runs, misses the Q output by 2.42 to 2.80 dB over the
+three corners, worst at slow (fault check of the clean-clone CI of
+ad4f377). Three other model faults were tried before it
 and are not carried. Ten times the gm2 leg current pushed the check codes
 past oscillation (g0 1.036 at tt, 1.089 at fast), but the core locked to
 the injected 3f and the model, which flags regen and finds the locked
@@ -1196,7 +1210,7 @@ register), the router left no violation, and the flow took 78 s of user and
 20 s of system CPU. ``make ctrl-bench`` gave 0 failures and 0 unknown
 outputs with the model and ``model/params_tt.txt``; with the planted fault
 ctrl_load_edge applied to a copy, the load bench counted 84 failures with
-the earlier model and 82 with the present one (clean-clone CI of 8ebe0e4).
+the earlier model and 82 with the present one (clean-clone CI of ad4f377).
 
 Known limits
 ------------
@@ -1207,7 +1221,7 @@ datasheet as well.
 V_BC of the input pair
    The input pair's largest base-collector voltage at 0 dBm reaches 0.47 V
    at slow, 28 GHz on code 2 (band bench on the extracted core, in the
-   clean-clone runs of f1cc3c0 and of bef4ad6 alike) and 0.45 V at the
+   clean-clone run of ad4f377) and 0.45 V at the
    ss_bcs_cold crossing (``make crossings``, ``runs/crossings.md``), over the
    0.4 V budget of the design.
 
@@ -1223,8 +1237,9 @@ Bias interface
    The lean he_bias draws 6.5 uA from the en pin and holds iptat at
    0.80 V (he_bias alone on its schematic at tt, ``make bias-dc`` with
    v(iptat) printed). Its power-down is slow because the gates of its sinks
-   have no pull-downs: 450 ns after en falls the block and its four tails
-   still draw 141 uA in the same bench. No sign-off bench judges these.
+   have no pull-downs, and the gm1 sink gates hold 6 pF each: 450 ns after
+   en falls the block and its four tails still draw 727 uA in the same
+   bench. No sign-off bench judges these.
 
 gm1 tail capacitance
    The gm1 tail node extracts at 68 fF against the 20 fF first assumed
@@ -1499,21 +1514,21 @@ Power above the limit on code 7
 
 Power at full drive
    The function bench read the power at -5 dBm only, where it met with
-   20.70 mW. At 0 dBm on code 7 it reads 21.89 mW (``signoff sim`` function
+   20.70 mW. At 0 dBm on code 7 it read 21.89 mW (``signoff sim`` function
    at tt of 66f73f4), 0.9 to 1.5 ns after the drive starts. Study runs with
    the four sinks' currents read (``runs/power_attempts.md``) showed the
    cause: the drive lifts the gm1 tail nodes by 0.116 V, which raises each
    sink by 0.48 mA through its output conductance and, for about 20 ns, by a
-   further 0.43 mA through its gate, which the gate-drain capacitance lifts
-   by 7 mV. A 100 ns run settles near 20.9 mW. The same settling lowers the
-   0 dBm gain by 0.26 to 0.30 dB between 2 and 30 ns at slow. A servo on
-   the gm1 master's drain alone left the reading at 21.79 mW, because it
-   acts only as fast as the gates settle. With 4 pF sink gate capacitors it
-   read 21.17 mW, a 6 % lower tail without the servo read 21.10 mW and cost
-   0.26 dB of gain at slow, 29.5 GHz, and the servo with the capacitors and a
-   2 % lower tail read 20.89 mW with the gain within 0.03 dB. That last
-   circuit exists only on a copy of the extracted netlist, so the row stays
-   pending until it is drawn and run at every corner.
+   further 0.43 mA through its gate, which the gate-drain capacitance lifted
+   by 7 mV on 1 pF. A 100 ns run settled near 20.9 mW, and the same settling
+   lowered the 0 dBm gain by 0.26 to 0.30 dB between 2 and 30 ns at slow. A
+   servo on the gm1 master's drain acts only as fast as the gates settle,
+   and met the power only with larger gate capacitors and a trim, for a new
+   loop and sense resistors at the tail nodes. The gate capacitors are now
+   6 pF and the gm1 tail 5.55 mA instead of 5.75 mA, which reads 20.69 mW
+   (``signoff sim`` function at tt of ad4f377) and costs 0.15 dB of gain at
+   slow, 29.5 GHz and 0.07 dB of flatness at fast, 30 GHz. A 100 ns run
+   settles near 20.5 mW. The lasting rise of 8 % with the drive remains.
 
 Flatness over the input range
    The 3f output rose from 0.14 V at -10 dBm to 0.25 V at 0 dBm at 28 GHz, a

@@ -32,9 +32,9 @@ First review of the plan
        between codes.
      - Rows ``function_typical``, ``function`` and ``gain_3f`` (band bench at
        0 dBm on every point). ``function_typical`` and ``function`` are met
-       on the extracted core (11.48 dB worst). ``gain_3f`` misses at one
-       point, slow, 29.5 GHz (2.97 dB), where the band bench keeps the code
-       whose flatness misses by less. Listed.
+       on the extracted core (11.49 dB worst). ``gain_3f`` misses at slow,
+       29.5 GHz (2.82 dB), where the band bench keeps the code whose
+       flatness misses by less, and at slow, 26 GHz (2.91 dB). Listed.
    * - 2
      - Unterminated inputs forward-bias the input pair's base-collector
        junction at the slow corner.
@@ -213,7 +213,7 @@ bias block in the sign-off run that ``doc/design_notes.rst`` names.
        with the largest supply current and measures the vcc pin, tank
        inductor, trap inductor and PTAT parts.
      - Row ``power``, with ``power_trap_mw`` printed beside the other
-       parts: 20.71 mW at tt.
+       parts: 19.92 mW at tt.
    * - 4
      - Gain at 0 dBm between codes at slow did not close at the study's
        currents.
@@ -222,10 +222,10 @@ bias block in the sign-off run that ``doc/design_notes.rst`` names.
      - A 6 mA gm1 tail on eight Nx = 1 per side, and gm2 R held near 0.55
        on every code by four gm2 devices per side and wider code steps.
      - Row ``gain_3f`` at 0 dBm on nine points and three corners. It misses
-       at one point, slow, 29.5 GHz (2.97 dB), where the band bench keeps
-       code 0 because both candidates miss flatness, and code 1 would give
-       9.45 dB. Slow, 26 GHz meets by 0.003 dB. Listed, with the crossings
-       in ``runs/crossings.md``.
+       at slow, 29.5 GHz (2.82 dB), where the band bench keeps code 0
+       because both candidates miss flatness, and code 1 would give about
+       9.4 dB, and at slow, 26 GHz (2.91 dB), since the gm1 tail was trimmed
+       for the power. Listed, with the crossings in ``runs/crossings.md``.
    * - 5
      - A PTAT tail does not hold gm2 R, because r_e of the Nx = 1 device
        moves with the corner.
@@ -245,7 +245,7 @@ bias block in the sign-off run that ``doc/design_notes.rst`` names.
      - Counted. Eight gm1 devices per side are needed for the flatness row,
        so the phase budget is met, where it is met, by a lower tank
        impedance rather than by fewer devices.
-     - Row ``phase_error``, which misses (5.64 deg worst, 12 of 48 samples
+     - Row ``phase_error``, which misses (5.20 deg worst, 7 of 48 samples
        over 3 deg). ``make phase-split`` split the sigma by device group on
        the schematic of the circuit before the bank was re-centred on the
        extracted core: gm2 1.94 deg rms and gm1 1.55 deg rms of 2.58 deg,
@@ -288,11 +288,11 @@ bias block in the sign-off run that ``doc/design_notes.rst`` names.
      - serious
      - Four check points, and the tank's drive-dependent centre and gm2
        compression from a run under drive.
-     - Row ``model_agreement``, 0.56 dB worst (make model-maps).
+     - Row ``model_agreement``, 0.58 dB worst (make model-maps).
    * - 11
      - The power was read at -5 dBm only.
      - tt, code 7, 28 GHz, 0 dBm: 21.89 mW.
      - minor
-     - None drawn yet. The gm1 tail follows the drive, and four attempts on
-       copies are recorded.
-     - Row ``power_full_drive``, pending (``runs/power_attempts.md``).
+     - 6 pF on each gm1 sink gate, so that the drive lifts the gate less,
+       and the gm1 tail trimmed from 5.75 to 5.55 mA.
+     - Row ``power_full_drive``, 20.69 mW (``runs/power_attempts.md``).

@@ -20,35 +20,35 @@ Every block is transistors on the kit's models. The core is drawn by a Magic scr
 
 ## Results
 
-The extracted figures below were made by the `signoff run` of `.ci/run` on a clean clone of commit f1cc3c0, whose circuits and layout are those of the present design, on the extracted core and bias block (`make pex`), at the corners tt (1.2 V, 27 C), slow (ss, wcs, 1.14 V, -40 C) and fast (ff, bcs, 1.26 V, 85 C). The schematic figures come from `make schematic`: the same benches on the schematic with estimated wire loads, without mismatch samples. Since then the function and band transients were cut from 2.5 to 2.2 ns, read over 6 periods instead of 9, which moved their figures by at most 0.006 dB of gain, 0.03 dB of suppression and 0.009 deg of phase on the recorded waveforms (design notes, CPU time). The limits are the specification's.
+The extracted figures below were made by the `signoff run` of `.ci/run` on a clean clone of commit ad4f377, whose circuits and layout are those of the present design, on the extracted core and bias block (`make pex`), at the corners tt (1.2 V, 27 C), slow (ss, wcs, 1.14 V, -40 C) and fast (ff, bcs, 1.26 V, 85 C). The schematic figures come from `make schematic` on the same circuits: the same benches on the schematic with estimated wire loads, without mismatch samples. The limits are the specification's.
 
 | row | limit | schematic tt | schematic slow | schematic fast | extracted tt | extracted slow | extracted fast | status (extracted) |
 |---|---|---|---|---|---|---|---|---|
-| function_typical: 3f gain, 28 GHz, -5 dBm | at least 3 dB | 11.17 | | | 11.64 | | | met |
-| function: the same at every corner | at least 3 dB | 11.17 | 10.90 | 11.52 | 11.64 | 11.48 | 11.70 | met |
-| power, both channels, hungriest code, 28 GHz, -5 dBm | at most 21 mW | 20.88 | | | 20.71 | | | met |
-| power_full_drive (the project's own row): the same at 0 dBm | at most 21 mW | | | | 21.89 | | | missed (signoff sim of 66f73f4) |
-| phase_error, 16 mismatch samples per corner | at most 3 deg | no samples | no samples | no samples | 4.65 | 5.64 | 4.15 | missed, 12 of 48 over |
-| gain_3f, worst of 26 to 30 GHz and -10 to 0 dBm | at least 3 dB | 4.12 | 4.39 | 5.98 | 4.05 | 2.97 | 4.71 | missed at slow, 29.5 GHz |
-| suppression, worst of the same | at least 25 dB | 33.72 | 32.68 | 37.18 | 34.06 | 30.11 | 35.57 | met |
-| flatness, worst of 26 to 30 GHz | at most 4 dB | 4.68 | 5.42 | 4.67 | 4.84 | 4.60 | 5.02 | missed, 27 of 27 over |
-| ringdown, worst code | at most 5 ns | 1.77 | 1.71 | 1.89 | 1.72 | 1.65 | 1.82 | met |
-| stability, small-signal gm2 R, worst code | at most 1 | 0.57 | 0.56 | 0.60 | 0.58 | 0.58 | 0.60 | met |
-| bias_stability, worst loop's phase margin, bias block alone on the bias bench | at least 45 deg | 81.6 | 85.5 | 74.1 | 70.7 | 74.2 | 69.1 | met |
-| startup, bias block alone on the bias bench (tail drains held at 0.25 V, vb1 loaded by an ideal 30 uA sink) from zero supply until both gm1 tails are within 5 % | at most 1000 ns | 79 | 89 | 74 | 75 | 87 | 67 | met |
-| gm1_tail (the project's own row) | at least 5 mA | 5.82 | 5.50 | 6.11 | 5.82 | 5.49 | 6.10 | met |
-| suppression_stretch | at least 32 dB | 33.72 | 32.68 | 37.18 | 34.06 | 30.11 | 35.57 | missed at slow (stretch) |
-| model_agreement: model 3f amplitude against the transistors, worst of 28 GHz at -5 dBm on the two codes nearest it and a point between codes near each band edge (-10 dBm at the top, 0 dBm at the bottom) | at most 1.5 dB | | | | 0.56 | 0.46 | 0.53 | met (model bench) |
-| gain_ripple_stretch: the model's spread of best-code gain, 26 to 30 GHz | at most 2 dB | | | | 4.22 | 4.64 | 2.69 | missed (stretch, model bench) |
+| function_typical: 3f gain, 28 GHz, -5 dBm | at least 3 dB | 11.21 | | | 11.63 | | | met |
+| function: the same at every corner | at least 3 dB | 11.21 | 10.89 | 11.56 | 11.63 | 11.49 | 11.67 | met |
+| power, both channels, hungriest code, 28 GHz, -5 dBm | at most 21 mW | 20.02 | | | 19.92 | | | met |
+| power_full_drive (the project's own row): the same at 0 dBm | at most 21 mW | 20.84 | | | 20.69 | | | met |
+| phase_error, 16 mismatch samples per corner | at most 3 deg | no samples | no samples | no samples | 4.77 | 5.20 | 3.73 | missed, 7 of 48 over |
+| gain_3f, worst of 26 to 30 GHz and -10 to 0 dBm | at least 3 dB | 4.09 | 4.23 | 6.01 | 4.01 | 2.82 | 4.69 | missed at slow, 26 and 29.5 GHz |
+| suppression, worst of the same | at least 25 dB | 33.96 | 32.94 | 37.45 | 34.32 | 30.38 | 35.78 | met |
+| flatness, worst of 26 to 30 GHz | at most 4 dB | 4.68 | 5.28 | 4.73 | 4.85 | 4.54 | 5.09 | missed, 27 of 27 over |
+| ringdown, worst code | at most 5 ns | 1.77 | 1.71 | 1.90 | 1.73 | 1.66 | 1.83 | met |
+| stability, small-signal gm2 R, worst code | at most 1 | 0.57 | 0.56 | 0.60 | 0.59 | 0.58 | 0.60 | met |
+| bias_stability, worst loop's phase margin, bias block alone on the bias bench | at least 45 deg | 81.6 | 85.6 | 74.1 | 68.9 | 72.4 | 67.4 | met |
+| startup, bias block alone on the bias bench (tail drains held at 0.25 V, vb1 loaded by an ideal 30 uA sink) from zero supply until both gm1 tails are within 5 % | at most 1000 ns | 362 | 422 | 301 | 369 | 430 | 308 | met |
+| gm1_tail (the project's own row) | at least 5 mA | 5.65 | 5.33 | 5.93 | 5.63 | 5.31 | 5.91 | met |
+| suppression_stretch | at least 32 dB | 33.96 | 32.94 | 37.45 | 34.32 | 30.38 | 35.78 | missed at slow (stretch) |
+| model_agreement: model 3f amplitude against the transistors, worst of 28 GHz at -5 dBm on the two codes nearest it and a point between codes near each band edge (-10 dBm at the top, 0 dBm at the bottom) | at most 1.5 dB | | | | 0.58 | 0.47 | 0.54 | met (model bench) |
+| gain_ripple_stretch: the model's spread of best-code gain, 26 to 30 GHz | at most 2 dB | | | | 4.32 | 4.74 | 2.74 | missed (stretch, model bench) |
 | logic_bench: failures of the control logic's load testbench | 0 | | | | 0 | | | met (ctrl_bench) |
 | logic_reset: X, Z or wrong outputs after 300 random resets | 0 | | | | 0 | | | met (ctrl_bench) |
 | logic_setup: worst setup slack, slow and fast library corners, 5 % derate | at least 0 ns | | | | 3.99 | | | met (ctrl_flow) |
 | logic_hold: worst hold slack, the same | at least 0 ns | | | | 0.18 | | | met (ctrl_flow) |
 | logic_route: violations left by the router | 0 | | | | 0 | | | met (ctrl_flow) |
 
-The clean-clone CI of 8ebe0e4, with the shorter transients and the present model, read every extracted figure above within 0.01 of the table (for example phase_error 4.66, 5.65 and 4.15 deg, flatness 4.85, 4.61 and 5.02 dB, power 20.70 mW), and the model and logic rows exactly as given. The model and logic rows were first made by their own benches run by hand on the same circuits and layout (`make model-maps`, `make ctrl-bench` and `make ctrl-flow`, see the design notes). The logic rows have no analog corners: the flow times the slow and fast library corners in one run, and its tt column holds the worse of the two.
+The model and logic rows come from the same run. `make model-maps` on the same circuits and layout read the same model figures, and `make ctrl-bench` and `make ctrl-flow` run the logic's benches by hand (see the design notes). The logic rows have no analog corners: the flow times the slow and fast library corners in one run, and its tt column holds the worse of the two.
 
-The extracted core's I/Q phase without mismatch is 0.015, 0.018 and 0.028 deg at tt, slow and fast (the nominal runs of the function bench, worst of its three phase points), against the 0.3 deg that the mirror-symmetric wiring was meant to hold. The gain row misses at one point only: at slow, 29.5 GHz both candidate codes miss flatness, and the band bench keeps code 0, whose flatness misses by less, at 2.97 dB of gain; code 1 gives 9.45 dB there.
+The extracted core's I/Q phase without mismatch is 0.015, 0.028 and 0.028 deg at tt, slow and fast (the nominal runs of the function bench, worst of its three phase points), against the 0.3 deg that the mirror-symmetric wiring was meant to hold. The gain row misses at two points at slow: at 29.5 GHz both candidate codes miss flatness, and the band bench keeps code 0, whose flatness misses by less, at 2.82 dB of gain (code 1 gives about 9.4 dB there), and at 26 GHz code 3 gives 2.91 dB.
 
 The drawn core has its own configuration, `signoff/emmlox_core.toml`, with DRC and LVS of the core and of the bias block and two rows on the extracted core (`benches/core_ac.spice`). It ends SIGNOFF PASS.
 
@@ -67,7 +67,7 @@ The plot shows the band bench's gain from the same run, the worst over -10, -5 a
 
 The startup and bias_stability figures come from the bias block on its own bench. In the whole core the input pairs and their terminations also load vb1, so the gm1 tails settle more slowly there, and no bench times the whole core's start-up.
 
-In the same run, on the extracted core at tt, the hungriest code (code 7) draws 20.71 mW at 28 GHz and -5 dBm, of which 20.30 mW is the tank inductor current, 0.35 mW the vcc pin, 0.06 mW the PTAT reference and 0.003 mW the trap inductors. At 0 dBm the function bench reads 21.89 mW, over the limit, 1.5 ns after the drive starts (`signoff sim` function at tt of 66f73f4). The gm1 tail current rises with the drive and its sink gates settle over about 100 ns, after which a study run reads about 20.9 mW (`runs/power_attempts.md`).
+In the same run, on the extracted core at tt, the hungriest code (code 7) draws 19.92 mW at 28 GHz and -5 dBm, of which 19.52 mW is the tank inductor current, 0.34 mW the vcc pin and 0.06 mW the PTAT reference, and 20.69 mW at 0 dBm. The gm1 tail current rises with the drive, and the bench reads the power 1.5 ns after the drive starts, while the sink gates still settle, so the figure lies above the settled power. A 100 ns study run at 0 dBm settles near 20.5 mW (`runs/power_attempts.md`).
 
 The rows not met, and the parts not built yet, are listed in `signoff/pending`, which `make test` prints. The reasons and the trials behind them are in `doc/design_notes.rst`, and the review findings with the runs that cover them are in `doc/design_review.rst`.
 
@@ -128,13 +128,13 @@ At each corner it runs the bias bench for he_bias, the regen bench for he_regen,
 
 ### Planted faults
 
-Each configuration carries deliberate slips, four in all (figures from the clean-clone CI of 8ebe0e4), that its fault check applies to a copy of the project, one at a time. The check passes only when the slip turns a passing item into a failing one. The patches are in `tests/cases/faults/`.
+Each configuration carries deliberate slips, four in all (figures from the clean-clone CI of ad4f377), that its fault check applies to a copy of the project, one at a time. The check passes only when the slip turns a passing item into a failing one. The patches are in `tests/cases/faults/`.
 
 | fault | configuration | the slip | caught by |
 |---|---|---|---|
-| bias_compensation | `signoff/emmlox.toml` | he_bias's VBE-loop compensation capacitor typed 2.6 um instead of 26 um, in the schematic and in the layout script alike, so that LVS still matches and the extracted bias block carries the slip | row bias_stability (-37.1 deg at slow) |
+| bias_compensation | `signoff/emmlox.toml` | he_bias's VBE-loop compensation capacitor typed 2.6 um instead of 26 um, in the schematic and in the layout script alike, so that LVS still matches and the extracted bias block carries the slip | row bias_stability (-36.1 deg at slow) |
 | layout_npn_pitch | `signoff/emmlox_core.toml` | the channels' npn pitch typed 7.0 um instead of 8.0 um | DRC (pSD.b, 44 errors) |
-| gm2_gate_q | `signoff/emmlox.toml` | the Q channel's gm2 gate filter fed from the gm1 master instead of the gm2 master, in the schematic and the layout script alike, so that the Q channel's gm2 tail carries 2.55 mA on every code | row model_agreement (2.93 dB at slow, 2.47 dB at least) |
+| gm2_gate_q | `signoff/emmlox.toml` | the Q channel's gm2 gate filter fed from the gm1 master instead of the gm2 master, in the schematic and the layout script alike, so that the Q channel's gm2 tail carries about 2.5 mA on every code | row model_agreement (2.80 dB at slow, 2.42 dB at least) |
 | ctrl_load_edge | `signoff/emmlox.toml` | emmlox_ctrl's output register loads on the falling edge of sclk | row logic_bench (82 failures) |
 
 ### Continuous integration

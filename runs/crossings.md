@@ -10,8 +10,8 @@ ss transistors, 1.14 V, 85 C, wcs resistors, wcs capacitors and wcs HBTs.
 
 | figure | value | unit | row | limit | status |
 |---|---|---|---|---|---|
-| tail1_ma | 5.314 | mA | gm1_tail | at least 5.0 mA | met |
-| startup_ns | 60.96 | ns | startup | at most 1000 ns | met |
+| tail1_ma | 5.138 | mA | gm1_tail | at least 5.0 mA | met |
+| startup_ns | 472.8 | ns | startup | at most 1000 ns | met |
 
 The run gave no figures or failed: bias slow_hot: the measure crossover_hz, crossover_phase found nothing, and other figures rest on it; see build/signoff/crossings.sim.bias/spec/bias/slow_hot/run.log
 
@@ -20,26 +20,26 @@ The run gave no figures or failed: bias slow_hot: the measure crossover_hz, cros
 
 | figure | value | unit | row | limit | status |
 |---|---|---|---|---|---|
-| loop_gain | 0.4386 |  | stability | at most 1 | met |
-| code0_loop_gain | 0.4386 |  |  |  |  |
-| code1_loop_gain | 0.4033 |  |  |  |  |
-| code2_loop_gain | 0.3809 |  |  |  |  |
-| code3_loop_gain | 0.3741 |  |  |  |  |
-| code4_loop_gain | 0.3806 |  |  |  |  |
-| code5_loop_gain | 0.3729 |  |  |  |  |
-| code6_loop_gain | 0.3667 |  |  |  |  |
-| code7_loop_gain | 0.3648 |  |  |  |  |
-| code0_q_eff | 21.75 |  |  |  |  |
-| code1_q_eff | 18.28 |  |  |  |  |
-| code2_q_eff | 16.55 |  |  |  |  |
-| code3_q_eff | 15.7 |  |  |  |  |
-| code4_q_eff | 15.24 |  |  |  |  |
-| code5_q_eff | 14.65 |  |  |  |  |
-| code6_q_eff | 14.4 |  |  |  |  |
-| code7_q_eff | 14.18 |  |  |  |  |
-| trap_depth_code0_db | 31.36 | dB |  |  |  |
-| trap_depth_code7_db | 36.99 | dB |  |  |  |
-| trap_depth_db | 31.36 | dB |  |  |  |
+| loop_gain | 0.4407 |  | stability | at most 1 | met |
+| code0_loop_gain | 0.4407 |  |  |  |  |
+| code1_loop_gain | 0.4048 |  |  |  |  |
+| code2_loop_gain | 0.3821 |  |  |  |  |
+| code3_loop_gain | 0.3751 |  |  |  |  |
+| code4_loop_gain | 0.3815 |  |  |  |  |
+| code5_loop_gain | 0.3738 |  |  |  |  |
+| code6_loop_gain | 0.3675 |  |  |  |  |
+| code7_loop_gain | 0.3655 |  |  |  |  |
+| code0_q_eff | 21.91 |  |  |  |  |
+| code1_q_eff | 18.38 |  |  |  |  |
+| code2_q_eff | 16.62 |  |  |  |  |
+| code3_q_eff | 15.76 |  |  |  |  |
+| code4_q_eff | 15.29 |  |  |  |  |
+| code5_q_eff | 14.69 |  |  |  |  |
+| code6_q_eff | 14.43 |  |  |  |  |
+| code7_q_eff | 14.21 |  |  |  |  |
+| trap_depth_code0_db | 31.35 | dB |  |  |  |
+| trap_depth_code7_db | 37.01 | dB |  |  |  |
+| trap_depth_db | 31.35 | dB |  |  |  |
 
 
 `signoff sim runs/crossings.toml band --corner slow_hot --at fout=26e9,30e9`
@@ -48,25 +48,25 @@ At fout = 2.6e+10:
 
 | figure | value | unit | row | limit | status |
 |---|---|---|---|---|---|
-| gain_3f_db | 2.785 | dB | gain_3f | at least 3 dB | missed |
-| suppression_db | 38 | dB | suppression | at least 25 dB | met |
-| suppression_db | 38 | dB | suppression_stretch | at least 32 dB | met (stretch) |
-| flatness_db | 5.554 | dB | flatness | at most 4 dB | missed |
-| vbc_max_v | 0.2826 | V |  |  |  |
+| gain_3f_db | 2.713 | dB | gain_3f | at least 3 dB | missed |
+| suppression_db | 38.19 | dB | suppression | at least 25 dB | met |
+| suppression_db | 38.19 | dB | suppression_stretch | at least 32 dB | met (stretch) |
+| flatness_db | 5.569 | dB | flatness | at most 4 dB | missed |
+| vbc_max_v | 0.2832 | V |  |  |  |
 | band_code | 3 |  |  |  |  |
-| margin_db | -1.554 | dB |  |  |  |
+| margin_db | -1.569 | dB |  |  |  |
 
 At fout = 3e+10:
 
 | figure | value | unit | row | limit | status |
 |---|---|---|---|---|---|
-| gain_3f_db | 5.989 | dB | gain_3f | at least 3 dB | met |
-| suppression_db | 32.08 | dB | suppression | at least 25 dB | met |
-| suppression_db | 32.08 | dB | suppression_stretch | at least 32 dB | met (stretch) |
-| flatness_db | 5.207 | dB | flatness | at most 4 dB | missed |
-| vbc_max_v | 0.3833 | V |  |  |  |
+| gain_3f_db | 5.867 | dB | gain_3f | at least 3 dB | met |
+| suppression_db | 32.25 | dB | suppression | at least 25 dB | met |
+| suppression_db | 32.25 | dB | suppression_stretch | at least 32 dB | met (stretch) |
+| flatness_db | 5.152 | dB | flatness | at most 4 dB | missed |
+| vbc_max_v | 0.3802 | V |  |  |  |
 | band_code | 0 |  |  |  |  |
-| margin_db | -1.207 | dB |  |  |  |
+| margin_db | -1.152 | dB |  |  |  |
 
 The run gave no figures or failed: signoff sim ended with status 1, and the tables above show the rows that missed
 
@@ -79,32 +79,32 @@ ff transistors, 1.14 V, 85 C, bcs resistors, bcs capacitors and bcs HBTs.
 
 | figure | value | unit | row | limit | status |
 |---|---|---|---|---|---|
-| tail1_ma | 6.071 | mA | gm1_tail | at least 5.0 mA | met |
-| startup_ns | 66.82 | ns | startup | at most 1000 ns | met |
-| phase_margin_deg | 65.44 | deg | bias_stability | at least 45 deg | met |
+| tail1_ma | 5.878 | mA | gm1_tail | at least 5.0 mA | met |
+| startup_ns | 313.5 | ns | startup | at most 1000 ns | met |
+| phase_margin_deg | 63.73 | deg | bias_stability | at least 45 deg | met |
 
 
 `signoff sim runs/crossings.toml regen --corner fast_hot_low`
 
 | figure | value | unit | row | limit | status |
 |---|---|---|---|---|---|
-| loop_gain | 0.59 |  | stability | at most 1 | met |
-| code0_loop_gain | 0.59 |  |  |  |  |
-| code1_loop_gain | 0.5593 |  |  |  |  |
-| code2_loop_gain | 0.536 |  |  |  |  |
-| code3_loop_gain | 0.5332 |  |  |  |  |
-| code4_loop_gain | 0.5477 |  |  |  |  |
-| code5_loop_gain | 0.5411 |  |  |  |  |
-| code6_loop_gain | 0.5347 |  |  |  |  |
-| code7_loop_gain | 0.5355 |  |  |  |  |
-| code0_q_eff | 31.72 |  |  |  |  |
-| code1_q_eff | 26.9 |  |  |  |  |
-| code2_q_eff | 24.18 |  |  |  |  |
-| code3_q_eff | 23.14 |  |  |  |  |
-| code4_q_eff | 22.98 |  |  |  |  |
-| code5_q_eff | 22.05 |  |  |  |  |
-| code6_q_eff | 21.56 |  |  |  |  |
-| code7_q_eff | 21.32 |  |  |  |  |
+| loop_gain | 0.5926 |  | stability | at most 1 | met |
+| code0_loop_gain | 0.5926 |  |  |  |  |
+| code1_loop_gain | 0.5612 |  |  |  |  |
+| code2_loop_gain | 0.5376 |  |  |  |  |
+| code3_loop_gain | 0.5345 |  |  |  |  |
+| code4_loop_gain | 0.5489 |  |  |  |  |
+| code5_loop_gain | 0.5421 |  |  |  |  |
+| code6_loop_gain | 0.5356 |  |  |  |  |
+| code7_loop_gain | 0.5363 |  |  |  |  |
+| code0_q_eff | 32.05 |  |  |  |  |
+| code1_q_eff | 27.1 |  |  |  |  |
+| code2_q_eff | 24.32 |  |  |  |  |
+| code3_q_eff | 23.26 |  |  |  |  |
+| code4_q_eff | 23.09 |  |  |  |  |
+| code5_q_eff | 22.14 |  |  |  |  |
+| code6_q_eff | 21.64 |  |  |  |  |
+| code7_q_eff | 21.39 |  |  |  |  |
 | trap_depth_code0_db | 31.8 | dB |  |  |  |
 | trap_depth_code7_db | 37.77 | dB |  |  |  |
 | trap_depth_db | 31.8 | dB |  |  |  |
@@ -116,25 +116,25 @@ At fout = 2.6e+10:
 
 | figure | value | unit | row | limit | status |
 |---|---|---|---|---|---|
-| gain_3f_db | 6.24 | dB | gain_3f | at least 3 dB | met |
-| suppression_db | 36.52 | dB | suppression | at least 25 dB | met |
-| suppression_db | 36.52 | dB | suppression_stretch | at least 32 dB | met (stretch) |
-| flatness_db | 4.447 | dB | flatness | at most 4 dB | missed |
-| vbc_max_v | 0.2764 | V |  |  |  |
+| gain_3f_db | 6.21 | dB | gain_3f | at least 3 dB | met |
+| suppression_db | 36.74 | dB | suppression | at least 25 dB | met |
+| suppression_db | 36.74 | dB | suppression_stretch | at least 32 dB | met (stretch) |
+| flatness_db | 4.522 | dB | flatness | at most 4 dB | missed |
+| vbc_max_v | 0.2758 | V |  |  |  |
 | band_code | 6 |  |  |  |  |
-| margin_db | -0.4472 | dB |  |  |  |
+| margin_db | -0.5224 | dB |  |  |  |
 
 At fout = 3e+10:
 
 | figure | value | unit | row | limit | status |
 |---|---|---|---|---|---|
-| gain_3f_db | 5.043 | dB | gain_3f | at least 3 dB | met |
-| suppression_db | 35.75 | dB | suppression | at least 25 dB | met |
-| suppression_db | 35.75 | dB | suppression_stretch | at least 32 dB | met (stretch) |
-| flatness_db | 5.043 | dB | flatness | at most 4 dB | missed |
-| vbc_max_v | 0.355 | V |  |  |  |
+| gain_3f_db | 5.035 | dB | gain_3f | at least 3 dB | met |
+| suppression_db | 35.97 | dB | suppression | at least 25 dB | met |
+| suppression_db | 35.97 | dB | suppression_stretch | at least 32 dB | met (stretch) |
+| flatness_db | 5.108 | dB | flatness | at most 4 dB | missed |
+| vbc_max_v | 0.3594 | V |  |  |  |
 | band_code | 1 |  |  |  |  |
-| margin_db | -1.043 | dB |  |  |  |
+| margin_db | -1.108 | dB |  |  |  |
 
 The run gave no figures or failed: signoff sim ended with status 1, and the tables above show the rows that missed
 
@@ -147,34 +147,34 @@ ss transistors, 1.14 V, -40 C, bcs resistors, bcs capacitors and bcs HBTs.
 
 | figure | value | unit | row | limit | status |
 |---|---|---|---|---|---|
-| tail1_ma | 6.082 | mA | gm1_tail | at least 5.0 mA | met |
-| startup_ns | 64.97 | ns | startup | at most 1000 ns | met |
-| phase_margin_deg | 68.96 | deg | bias_stability | at least 45 deg | met |
+| tail1_ma | 5.882 | mA | gm1_tail | at least 5.0 mA | met |
+| startup_ns | 323 | ns | startup | at most 1000 ns | met |
+| phase_margin_deg | 67.01 | deg | bias_stability | at least 45 deg | met |
 
 
 `signoff sim runs/crossings.toml regen --corner ss_bcs_cold`
 
 | figure | value | unit | row | limit | status |
 |---|---|---|---|---|---|
-| loop_gain | 0.7132 |  | stability | at most 1 | met |
-| code0_loop_gain | 0.7132 |  |  |  |  |
-| code1_loop_gain | 0.697 |  |  |  |  |
-| code2_loop_gain | 0.6801 |  |  |  |  |
-| code3_loop_gain | 0.6834 |  |  |  |  |
-| code4_loop_gain | 0.7058 |  |  |  |  |
-| code5_loop_gain | 0.697 |  |  |  |  |
-| code6_loop_gain | 0.6836 |  |  |  |  |
-| code7_loop_gain | 0.6785 |  |  |  |  |
-| code0_q_eff | 44.35 |  |  |  |  |
-| code1_q_eff | 38.99 |  |  |  |  |
-| code2_q_eff | 35.31 |  |  |  |  |
-| code3_q_eff | 34.58 |  |  |  |  |
-| code4_q_eff | 35.96 |  |  |  |  |
-| code5_q_eff | 34.07 |  |  |  |  |
-| code6_q_eff | 32.45 |  |  |  |  |
-| code7_q_eff | 31.59 |  |  |  |  |
+| loop_gain | 0.7164 |  | stability | at most 1 | met |
+| code0_loop_gain | 0.7164 |  |  |  |  |
+| code1_loop_gain | 0.6996 |  |  |  |  |
+| code2_loop_gain | 0.6822 |  |  |  |  |
+| code3_loop_gain | 0.6853 |  |  |  |  |
+| code4_loop_gain | 0.7075 |  |  |  |  |
+| code5_loop_gain | 0.6985 |  |  |  |  |
+| code6_loop_gain | 0.685 |  |  |  |  |
+| code7_loop_gain | 0.6797 |  |  |  |  |
+| code0_q_eff | 45.05 |  |  |  |  |
+| code1_q_eff | 39.45 |  |  |  |  |
+| code2_q_eff | 35.64 |  |  |  |  |
+| code3_q_eff | 34.87 |  |  |  |  |
+| code4_q_eff | 36.25 |  |  |  |  |
+| code5_q_eff | 34.31 |  |  |  |  |
+| code6_q_eff | 32.64 |  |  |  |  |
+| code7_q_eff | 31.75 |  |  |  |  |
 | trap_depth_code0_db | 31.92 | dB |  |  |  |
-| trap_depth_code7_db | 38.18 | dB |  |  |  |
+| trap_depth_code7_db | 38.17 | dB |  |  |  |
 | trap_depth_db | 31.92 | dB |  |  |  |
 
 
@@ -184,25 +184,25 @@ At fout = 2.6e+10:
 
 | figure | value | unit | row | limit | status |
 |---|---|---|---|---|---|
-| gain_3f_db | 6.29 | dB | gain_3f | at least 3 dB | met |
-| suppression_db | 37.47 | dB | suppression | at least 25 dB | met |
-| suppression_db | 37.47 | dB | suppression_stretch | at least 32 dB | met (stretch) |
-| flatness_db | 3.236 | dB | flatness | at most 4 dB | met |
-| vbc_max_v | 0.2827 | V |  |  |  |
+| gain_3f_db | 6.223 | dB | gain_3f | at least 3 dB | met |
+| suppression_db | 37.79 | dB | suppression | at least 25 dB | met |
+| suppression_db | 37.79 | dB | suppression_stretch | at least 32 dB | met (stretch) |
+| flatness_db | 3.25 | dB | flatness | at most 4 dB | met |
+| vbc_max_v | 0.2803 | V |  |  |  |
 | band_code | 6 |  |  |  |  |
-| margin_db | 0.7644 | dB |  |  |  |
+| margin_db | 0.7499 | dB |  |  |  |
 
 At fout = 3e+10:
 
 | figure | value | unit | row | limit | status |
 |---|---|---|---|---|---|
-| gain_3f_db | 9.995 | dB | gain_3f | at least 3 dB | met |
-| suppression_db | 40.2 | dB | suppression | at least 25 dB | met |
-| suppression_db | 40.2 | dB | suppression_stretch | at least 32 dB | met (stretch) |
-| flatness_db | 4.08 | dB | flatness | at most 4 dB | missed |
-| vbc_max_v | 0.4459 | V |  |  |  |
+| gain_3f_db | 9.964 | dB | gain_3f | at least 3 dB | met |
+| suppression_db | 40.58 | dB | suppression | at least 25 dB | met |
+| suppression_db | 40.58 | dB | suppression_stretch | at least 32 dB | met (stretch) |
+| flatness_db | 4.043 | dB | flatness | at most 4 dB | missed |
+| vbc_max_v | 0.4469 | V |  |  |  |
 | band_code | 2 |  |  |  |  |
-| margin_db | -0.07998 | dB |  |  |  |
+| margin_db | -0.0434 | dB |  |  |  |
 
 The run gave no figures or failed: signoff sim ended with status 1, and the tables above show the rows that missed
 
@@ -215,34 +215,34 @@ ff transistors, 1.26 V, 85 C, wcs resistors, wcs capacitors and wcs HBTs.
 
 | figure | value | unit | row | limit | status |
 |---|---|---|---|---|---|
-| tail1_ma | 5.558 | mA | gm1_tail | at least 5.0 mA | met |
-| startup_ns | 93.34 | ns | startup | at most 1000 ns | met |
-| phase_margin_deg | 74.17 | deg | bias_stability | at least 45 deg | met |
+| tail1_ma | 5.381 | mA | gm1_tail | at least 5.0 mA | met |
+| startup_ns | 408.2 | ns | startup | at most 1000 ns | met |
+| phase_margin_deg | 72.69 | deg | bias_stability | at least 45 deg | met |
 
 
 `signoff sim runs/crossings.toml regen --corner ff_wcs_hot`
 
 | figure | value | unit | row | limit | status |
 |---|---|---|---|---|---|
-| loop_gain | 0.4896 |  | stability | at most 1 | met |
-| code0_loop_gain | 0.4896 |  |  |  |  |
-| code1_loop_gain | 0.4556 |  |  |  |  |
-| code2_loop_gain | 0.4318 |  |  |  |  |
-| code3_loop_gain | 0.425 |  |  |  |  |
-| code4_loop_gain | 0.4289 |  |  |  |  |
-| code5_loop_gain | 0.4211 |  |  |  |  |
-| code6_loop_gain | 0.4136 |  |  |  |  |
-| code7_loop_gain | 0.4116 |  |  |  |  |
-| code0_q_eff | 23.55 |  |  |  |  |
-| code1_q_eff | 20.18 |  |  |  |  |
-| code2_q_eff | 18.42 |  |  |  |  |
-| code3_q_eff | 17.61 |  |  |  |  |
-| code4_q_eff | 17.11 |  |  |  |  |
-| code5_q_eff | 16.52 |  |  |  |  |
-| code6_q_eff | 16.23 |  |  |  |  |
-| code7_q_eff | 16.02 |  |  |  |  |
+| loop_gain | 0.4916 |  | stability | at most 1 | met |
+| code0_loop_gain | 0.4916 |  |  |  |  |
+| code1_loop_gain | 0.4571 |  |  |  |  |
+| code2_loop_gain | 0.433 |  |  |  |  |
+| code3_loop_gain | 0.426 |  |  |  |  |
+| code4_loop_gain | 0.4297 |  |  |  |  |
+| code5_loop_gain | 0.4218 |  |  |  |  |
+| code6_loop_gain | 0.4143 |  |  |  |  |
+| code7_loop_gain | 0.4122 |  |  |  |  |
+| code0_q_eff | 23.73 |  |  |  |  |
+| code1_q_eff | 20.3 |  |  |  |  |
+| code2_q_eff | 18.5 |  |  |  |  |
+| code3_q_eff | 17.68 |  |  |  |  |
+| code4_q_eff | 17.17 |  |  |  |  |
+| code5_q_eff | 16.57 |  |  |  |  |
+| code6_q_eff | 16.27 |  |  |  |  |
+| code7_q_eff | 16.06 |  |  |  |  |
 | trap_depth_code0_db | 31.29 | dB |  |  |  |
-| trap_depth_code7_db | 37.28 | dB |  |  |  |
+| trap_depth_code7_db | 37.29 | dB |  |  |  |
 | trap_depth_db | 31.29 | dB |  |  |  |
 
 
@@ -252,24 +252,24 @@ At fout = 2.6e+10:
 
 | figure | value | unit | row | limit | status |
 |---|---|---|---|---|---|
-| gain_3f_db | 3.083 | dB | gain_3f | at least 3 dB | met |
-| suppression_db | 38.12 | dB | suppression | at least 25 dB | met |
-| suppression_db | 38.12 | dB | suppression_stretch | at least 32 dB | met (stretch) |
-| flatness_db | 5.266 | dB | flatness | at most 4 dB | missed |
-| vbc_max_v | 0.2105 | V |  |  |  |
+| gain_3f_db | 3.033 | dB | gain_3f | at least 3 dB | met |
+| suppression_db | 38.31 | dB | suppression | at least 25 dB | met |
+| suppression_db | 38.31 | dB | suppression_stretch | at least 32 dB | met (stretch) |
+| flatness_db | 5.319 | dB | flatness | at most 4 dB | missed |
+| vbc_max_v | 0.2113 | V |  |  |  |
 | band_code | 3 |  |  |  |  |
-| margin_db | -1.266 | dB |  |  |  |
+| margin_db | -1.319 | dB |  |  |  |
 
 At fout = 3e+10:
 
 | figure | value | unit | row | limit | status |
 |---|---|---|---|---|---|
-| gain_3f_db | 5.484 | dB | gain_3f | at least 3 dB | met |
-| suppression_db | 31.15 | dB | suppression | at least 25 dB | met |
-| suppression_db | 31.15 | dB | suppression_stretch | at least 32 dB | missed (stretch) |
-| flatness_db | 5.232 | dB | flatness | at most 4 dB | missed |
-| vbc_max_v | 0.3385 | V |  |  |  |
+| gain_3f_db | 5.394 | dB | gain_3f | at least 3 dB | met |
+| suppression_db | 31.33 | dB | suppression | at least 25 dB | met |
+| suppression_db | 31.33 | dB | suppression_stretch | at least 32 dB | missed (stretch) |
+| flatness_db | 5.199 | dB | flatness | at most 4 dB | missed |
+| vbc_max_v | 0.3366 | V |  |  |  |
 | band_code | 0 |  |  |  |  |
-| margin_db | -1.232 | dB |  |  |  |
+| margin_db | -1.199 | dB |  |  |  |
 
 The run gave no figures or failed: signoff sim ended with status 1, and the tables above show the rows that missed
