@@ -160,7 +160,8 @@ checked with the shortest run that shows it.
      - The gm1 tail budget uses the required minimum as its typical value.
      - Holds. The bias bench reads 5.01 mA at tt and 4.59 mA at slow.
      - Fixed. The project's own row ``gm1_tail`` (at least 5 mA at every
-       corner) reads 5.49 mA at slow on the extracted bias block.
+       corner) reads 5.31 mA at slow on the extracted bias block
+       (clean-clone CI of ad4f377).
      - Row ``gm1_tail`` (bias bench).
 
 Review of the first cut and the third revision
